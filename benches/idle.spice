@@ -1,0 +1,75 @@
+needle-pixel idle current with the photodiode clamped
+.include ../spice/reset_switch.spice
+.include ../spice/comparator.spice
+.include ../spice/bias_mirror.spice
+.include ../spice/level_shifter.spice
+.include ../spice/pixel.spice
+.include photodiode.spice
+
+* strong light: decides 0.3 to 0.4 us after t0 and clamps by 3 us
+.param iph=1u
+
+* supplies, each measured apart
+vpixel vdda_pixel 0 {vdd}
+vmirror vdda_mirror 0 {vdd}
+vshifter vdd_shifter 0 {vdd_logic}
+vbench vbench 0 {vdd_logic}
+vref vref 0 {vdd-1.8}
+
+* reference branch
+iref vdda_mirror iref 50n
+xmirror iref vbp vdda_mirror 0 bias_mirror
+
+* reset, low from 1 us to t0 = 2 us
+vrst_b rst_b_source 0 pulse({vdd} 0 1u 1n 1n 999n)
+xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u $ 1 kohm, the row driver's source impedance
+
+* pixel and its load
+xpixel pd rst_b vref vbp dec vdda_pixel vdd_shifter 0 pixel
+xdiode pd 0 photodiode iph={iph}
+xload gate_out dec vbench vbench 0 sg13g2_and2_1
+
+.csparam vdd_analog={vdd}
+.csparam iph={iph}
+.csparam vdd_digital={vdd_logic}
+.csparam half_logic={vdd_logic/2}
+
+.save v(pd) v(rst_b) v(dec) v(xpixel.out) i(vpixel)
+.save v(xpixel.xcomparator.xpreamp.tail) v(xpixel.xcomparator.xpreamp.drain1)
+.tran 1n 5u
+
+.control
+run
+
+meas tran tdec when v(dec)=$&half_logic rise=1 from=2u
+let decision_ns = (tdec - 2u) * 1e9
+
+* clamped window
+* the latch settles slowly after the decision, so the window opens as pd clamps, where the current is highest
+meas tran ipixel avg i(vpixel) from=3u to=5u
+meas tran clamp_v avg v(pd) from=3u to=5u
+* the anti-blooming clamp returns the photocurrent through vdda, so it is taken off
+let current_na = (-ipixel - $&iph) * 1e9
+
+* hv device stress in the clamped window
+let switch_gd = abs(v(rst_b) - v(pd))
+let switch_sd = abs($&vdd_analog - v(pd))
+let input_gs = abs(v(pd) - v(xpixel.xcomparator.xpreamp.tail))
+let input_gd = abs(v(pd) - v(xpixel.xcomparator.xpreamp.drain1))
+let shifter_p_gs = abs($&vdd_digital - v(xpixel.out))
+let shifter_n_gs = abs(v(xpixel.out))
+meas tran switch_gd_max max switch_gd from=3u to=5u
+meas tran switch_sd_max max switch_sd from=3u to=5u
+meas tran input_gs_max max input_gs from=3u to=5u
+meas tran input_gd_max max input_gd from=3u to=5u
+meas tran shifter_p_gs_max max shifter_p_gs from=3u to=5u
+meas tran shifter_n_gs_max max shifter_n_gs from=3u to=5u
+let switch_max = (switch_gd_max + switch_sd_max + abs(switch_gd_max - switch_sd_max)) / 2
+let input_max = (input_gs_max + input_gd_max + abs(input_gs_max - input_gd_max)) / 2
+let shifter_max = (shifter_p_gs_max + shifter_n_gs_max + abs(shifter_p_gs_max - shifter_n_gs_max)) / 2
+let analog_max = (switch_max + input_max + abs(switch_max - input_max)) / 2
+let max_device_v = (analog_max + shifter_max + abs(analog_max - shifter_max)) / 2
+
+print decision_ns current_na clamp_v max_device_v
+.endc
+.end

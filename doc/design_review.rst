@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, working concrete cases through it and recomputing its budgets. No simulation was run in the review. The table keeps each fault that was shown, the fix taken and the bench, test or run that now exercises it. A later reading of the plan added cases R1 to R3, each checked here by the shortest simulation named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A plain AND clock gate enabled by a full flag fails the gated-clock hold check by about 15 ns at both Liberty corners, and an asynchronous dec can cut a runt clock pulse.
+     - blocking
+     - The gate is enabled by rst_n and not dec. Saturation holds stage 0 through its D input instead of gating the clock.
+     - The counter's Icarus test (saturation at 255, stop on dec, clear on rst_n) on RTL and gate netlist. The flow's hold slack, the dec coincidence run and the dark frame of the logic testbench are not built yet (pending).
+   * - 2
+     - The armed preamp output sits 1.3 to 1.9 V below vdda while the first inverter's trip follows vdda, so at ff_hot the latch fires early or draws current while armed, and at ss_cold the gap is 0.8 V.
+     - blocking
+     - vref is set 1.8 V below vdda so that both levels follow one rail. The trip gap must stay between 0.1 and 0.4 V.
+     - trip_gap_v and armed_ua printed by the decision bench at every corner and by midscale at tt. Case R2 below questions the fix.
+   * - 3
+     - The expected code used the 10 mV step delay for every slope, while a fast ramp skips most of it (code 16 at ss_cold reads 1.7 to 3.6 LSB low).
+     - serious
+     - A ramp replica in the transfer deck gives each conversion's own delay. After case R1 the judged figure uses the step delay and the replica error is printed beside it.
+     - transfer (code_error_lsb against the step delay, code_error_ramp_lsb against the ramp replicas).
+   * - 4
+     - A 4 um / 2 um pair at 250 nA is in moderate inversion, so 10 mV gives about 40 nA and the decision takes about 170 ns at ss_cold.
+     - serious
+     - Pair of four 2 um / 1 um fingers a side at a 600 nA tail, gap at most 0.4 V.
+     - decision at every corner, offset, noise.
+   * - 5
+     - Counter power is below the floor of the kit's flip-flops (255 toggles at 46 to 65 fJ is 1.2 to 1.7 uW at mid-scale).
+     - blocking
+     - Treated as out of reach by analysis, to be decided by three recorded attempts. No buffers on the code outputs, rst_n in the clock enable.
+     - counter_uw and pixel_uw in midscale at tt.
+   * - 6
+     - A rising crossing cannot be measured, because the comparator decides only on a falling input and then holds.
+     - serious
+     - Only falling crossings are used, each re-armed by rst_b, at two slopes. Every comparator bench starts with an rst_b pulse.
+     - offset (30 seeds), decision.
+   * - 7
+     - No planted fault showed a model figure moving.
+     - serious
+     - A second fault entry for the single-finger tail whose own test checks the model's tt delay.
+     - Not covered yet: the model and that fault are not built (pending).
+   * - 8
+     - The idle bench could not decide with the light off, and skipped the clamped photodiode where the reset switch sees vdda plus the clamp voltage.
+     - serious
+     - Strong light stays on, the current is averaged with pd clamped, and the largest hv device voltage is printed.
+     - idle (current_na, max_device_v).
+   * - 9
+     - Codes 0 and 1 cannot occur, since a decision needs t_d after t0, so a testbench around the model cannot reach every code.
+     - serious
+     - Directed frames that drive dec for the low codes. The datasheet states the bright-end floor.
+     - Not covered yet: the logic testbench is not built (pending).
+   * - 10
+     - With the comparator drawn as two cells, the wire between preamp and latch is in no extraction and no LVS.
+     - serious
+     - The comparator is the drawn leaf cell.
+     - comparator is the listed cell in the configuration. Its layout is not drawn yet (pending).
+   * - 11
+     - With rst_b at logic level the hv PMOS devices stay on.
+     - serious
+     - rst_b swings 0 to vdda through a series kit resistor.
+     - Every pixel and comparator bench.
+   * - 12
+     - At 0.1 V/us the photodiode cannot cross within one frame, and the reset's recharge spike would set the peak.
+     - minor
+     - One reset, one 20 us integration, and the peak taken from pd = vref + 50 mV to 1 us after dec.
+     - crossing.
+   * - 13
+     - Only the first latch inverter was current-limited, so M9, M10 and the en_b driver conduct 20 to 35 uA for 1 to 2 ns at ff_hot.
+     - serious
+     - Every device that switches at the decision is limited to about 1 uA at mid-rail at ff_hot.
+     - crossing at every corner.
+   * - 14
+     - Five-pixel runs with transistor counters at three corners put CI near 100 CPU minutes.
+     - minor
+     - The counter runs at transistors only in midscale and startup, and as its gate netlist in Icarus through d_cosim in transfer.
+     - CI's own time, printed at the end of its log.
+   * - 15
+     - A configuration of kind analog cannot include the models limits file.
+     - minor
+     - Each drawn cell's configuration copies the three locked corners exactly.
+     - Not covered yet: no cell is drawn (pending).
+   * - R1
+     - transfer_accuracy with t_d from a replica repeats the comparator's own trip-gap error, so an early decision by 40 mV at code 240 (5.3 LSB) reads about 0.5 LSB.
+     - serious
+     - The judged code error of midscale, transfer and startup uses the corner's 10 mV step delay, taken from a step replica in the same deck. The ramp-replica error is printed as a diagnostic.
+     - midscale, transfer, startup (code_error_lsb), transfer (code_error_ramp_lsb).
+   * - R2
+     - The latch works only with a reference that tracks vdda. With a fixed 1.5 V reference at 3.6 V the gap becomes about -0.05 V and code 240 reads about 5.7 LSB low.
+     - serious
+     - Still open. The first-cut gap is larger than planned (0.69 V at ff_hot), so a fixed 1.5 V reference does not make the latch fire early. The decision bench run with vref at 1.5 V gave a 0.39 V gap, a 29 ns delay and 1.49 uA armed at ff_hot, and a 1.19 V gap and 93 ns at ss_cold (schematic). The armed current doubles at 3.6 V, so the trip is not yet set from vref. The benches keep vref = vdda - 1.8 V.
+     - The decision bench with a fixed vref, run once outside CI. Listed in signoff/pending.
+   * - R3
+     - Under ordinary light pd reaches the clamp at -0.5 V about 2 us before the next reset, so the reset PMOS holds 4.1 V from gate and source to drain at 3.6 V, beyond the 3.3 V rating.
+     - serious
+     - Fixed. The reset switch now carries an anti-blooming hv NMOS (drain on vdda, source on pd, gate on vdd_logic), so pd stops near 0.37 V (tt) to 0.53 V (ff_hot) instead of at the substrate clamp. The idle bench subtracts the photocurrent that this device returns through vdda, and a goal holds its max_device_v to 3.3 V. The idle run at ff_hot gave 3.07 V (schematic).
+     - idle (current_na, max_device_v with its goal).

@@ -1,0 +1,12 @@
+* comparator: preamp into the self-arming latch
+.include preamp.spice
+.include latch.spice
+
+.subckt comparator inp inn out en_b vbp rst_b vdda vssa
+xpreamp inp inn stage en_b vbp vdda vssa preamp
+xlatch stage rst_b out en_b vdda vssa latch
+
+* estimated wire loads
+cw_stage stage vssa 1f
+cw_en_b en_b vssa 0.5f
+.ends comparator

@@ -1,0 +1,11 @@
+* reset switch with anti-blooming clamp
+.subckt reset_switch pd rst_b vdda vdd_logic vssa
+
+* minimum length, 0.2 fF of drain on pd, settles from the clamp in 20 ns
+xswitch pd rst_b vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1
+
+* Under strong light pd stops about one threshold below vdd_logic instead of at the
+* substrate clamp, so the switch never holds vdda plus a diode drop.
+* long for pA of leakage while pd is above vref, wide enough for 1 uA of photocurrent
+xbloom vdda vdd_logic pd vssa sg13_hv_nmos w=0.6u l=1u ng=1
+.ends reset_switch

@@ -1,0 +1,105 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import conversion  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def bits(code, vdd_logic=1.2):
+    return {f"bit{position}": vdd_logic if code >> position & 1 else 0.0 for position in range(8)}
+
+
+def figures_for(pixels, td_step=60e-9):
+    # 100 fF from 3.3 V to 1.5 V: 45 nA crosses 4 us after t0
+    figures = {"vref": 1.5, "t0": 2e-6, "vdd_logic": 1.2, "td_step": td_step,
+               "iph_cal": 45e-9, "tcross_cal": 6e-6, "vrst_cal": 3.3}
+    for suffix, (i_ph, code) in pixels.items():
+        figures[f"iph_{suffix}"] = i_ph
+        figures[f"vrst_{suffix}"] = 3.3
+        for name, volts in bits(code).items():
+            figures[f"{name}_{suffix}"] = volts
+    return figures
+
+
+def test_capacitance_known_answer():
+    assert conversion.capacitance(45e-9, 6e-6, 2e-6, 3.3, 1.5) == pytest.approx(100e-15)
+
+
+def test_expected_code_known_answer():
+    # 4 us of integration plus 62.5 ns of delay is 130 codes
+    assert conversion.expected_code(100e-15, 3.3, 1.5, 45e-9, 62.5e-9) == pytest.approx(130.0)
+
+
+def test_delay_sign_and_factor():
+    slow = conversion.expected_code(100e-15, 3.3, 1.5, 45e-9, 125e-9)
+    fast = conversion.expected_code(100e-15, 3.3, 1.5, 45e-9, 62.5e-9)
+    assert slow - fast == pytest.approx(2.0)
+
+
+def test_decode():
+    assert conversion.decode([1.2, 0, 0, 0, 0, 0, 0, 1.2], 1.2) == 129
+    assert conversion.decode([0.05] * 8, 1.2) == 0
+    assert conversion.decode([1.15] * 8, 1.2) == 255
+
+
+def test_decode_unknown_bit_fails():
+    with pytest.raises(conversion.BenchError):
+        conversion.decode([1.2, 0.6, 0, 0, 0, 0, 0, 0], 1.2)
+
+
+def test_worst_error_in_both_orders():
+    # expected 130 for each pixel; one reads 129, the other 133
+    first = figures_for({"0": (45e-9, 129), "1": (45.000001e-9, 133)}, td_step=62.5e-9)
+    second = figures_for({"0": (45e-9, 133), "1": (45.000001e-9, 129)}, td_step=62.5e-9)
+    for figures in (first, second):
+        out = conversion.report(figures, "midscale")
+        assert out["code_error_lsb"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_monotonic_step_sorted_by_light():
+    # listed out of order: the brightest pixel has the lowest code
+    figures = figures_for({"0": (90e-9, 66), "1": (45e-9, 130), "2": (180e-9, 34)})
+    out = conversion.report(figures, "transfer")
+    assert out["min_code_step"] == 32
+    assert out["code_0"] == 130 and out["code_2"] == 34
+
+
+def test_non_monotonic_gives_negative_step():
+    figures = figures_for({"0": (90e-9, 140), "1": (45e-9, 130)})
+    assert conversion.report(figures, "transfer")["min_code_step"] == -10
+
+
+def test_missing_figure_fails():
+    figures = figures_for({"0": (45e-9, 130)})
+    del figures["td_step"]
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "midscale")
+
+
+def test_cases_from_files(tmp_path):
+    for name, expected_rc in (("conversion_good.txt", 0), ("conversion_garbled.txt", 1),
+                              ("conversion_missing_bit.txt", 1)):
+        folder = tmp_path / name
+        folder.mkdir()
+        with open(os.path.join(CASES, name)) as source:
+            (folder / "conversion.txt").write_text(source.read())
+        run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conversion.py"), "midscale"],
+                             env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+        assert run.returncode == expected_rc, (name, run.stdout, run.stderr)
+        if expected_rc == 0:
+            printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+            assert abs(float(printed["code_error_lsb"])) < 1e-6
+            assert printed["code_0"] == "130"
+
+
+def test_no_file_fails(tmp_path):
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conversion.py"), "midscale"],
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert run.returncode != 0
