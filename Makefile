@@ -19,7 +19,7 @@ signoff: build
 clean:
 	rm -rf build
 
-counter: $(COUNTER)/counter.spice $(COUNTER)/counter_cosim.vvp $(COUNTER)/counter_bank.vvp
+counter: $(COUNTER)/counter.spice $(COUNTER)/counter_cosim.vvp $(COUNTER)/counter_replay.vvp
 
 $(COUNTER)/counter_gates.v: rtl/counter.sv scripts/synth_counter.tcl
 	mkdir -p $(COUNTER)
@@ -38,3 +38,6 @@ $(COUNTER)/counter_cosim.vvp: $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdce
 
 $(COUNTER)/counter_bank.vvp: benches/counter_bank.sv $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
 	iverilog -g2012 -s counter_bank -o $@ $^
+
+$(COUNTER)/counter_replay.vvp: benches/counter_replay.sv benches/counter_bank.sv $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
+	iverilog -g2012 -s counter_replay -o $@ $^

@@ -1,45 +1,21 @@
 """Codes of the conversion benches against the code computed from the pixel's charge."""
 
-import math
 import os
 import re
+import shutil
+import subprocess
 import sys
+
+from figures import FigureError, read_figures
 
 LSB = 31.25e-9
 BITS = 8
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+REPLAY = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "counter", "counter_replay.vvp")
+REPLAYED = ("1", "2", "3", "4", "5")
 
 
-class BenchError(Exception):
+class BenchError(FigureError):
     pass
-
-
-def read_figures(path):
-    figures = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}")
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise BenchError(f"{path}:{number}: unparsed line: {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} is not a number: {text!r}")
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {name} is not finite")
-        if name in figures:
-            raise BenchError(f"{path}:{number}: {name} given twice")
-        figures[name] = value
-    if not figures:
-        raise BenchError(f"{path}: no figures")
-    return figures
 
 
 def need(figures, name):
@@ -60,6 +36,34 @@ def decode(bit_volts, vdd_logic):
     return code
 
 
+def replay(t0, decisions, image=REPLAY):
+    # the counter bank of the transfer bench in icarus, driven at the decision times (s)
+    if sorted(decisions) != list(REPLAYED):
+        raise BenchError(f"replay needs decisions of pixels {', '.join(REPLAYED)}")
+    if shutil.which("vvp") is None:
+        raise BenchError("vvp is not installed")
+    if not os.path.isfile(image):
+        raise BenchError(f"{image} is missing (make counter builds it)")
+    arguments = [f"+t0={round(t0 * 1e12)}"]
+    arguments += [f"+dec{suffix}={round(decisions[suffix] * 1e12)}" for suffix in REPLAYED]
+    try:
+        run = subprocess.run(["vvp", "-n", image, *arguments], capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise BenchError("counter replay timed out")
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise BenchError(f"counter replay failed: {run.stdout}{run.stderr}")
+    codes = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(r"code_(\d) = (\d+)", line.strip())
+        if match:
+            codes[match[1]] = int(match[2])
+        elif not line.startswith(("VCD", "benches/counter_replay.sv")):
+            raise BenchError(f"counter replay printed an unparsed line: {line!r}")
+    if sorted(codes) != list(REPLAYED):
+        raise BenchError(f"counter replay gave codes for {sorted(codes)}")
+    return codes
+
+
 def capacitance(i_cal, t_cross, t0, v_rst, vref):
     swing = v_rst - vref
     if swing <= 0 or t_cross <= t0 or i_cal <= 0:
@@ -72,9 +76,11 @@ def expected_code(c_pd, v_rst, vref, i_ph, t_d):
     return (t_int + t_d) / LSB
 
 
-def pixel(figures, suffix, c_pd, t_step, vdd_logic):
-    bits = [need(figures, f"bit{position}_{suffix}") for position in range(BITS)]
-    code = decode(bits, vdd_logic)
+def pixel(figures, suffix, c_pd, t_step, vdd_logic, replayed):
+    if suffix in replayed:
+        code = replayed[suffix]
+    else:
+        code = decode([need(figures, f"bit{position}_{suffix}") for position in range(BITS)], vdd_logic)
     i_ph = need(figures, f"iph_{suffix}")
     v_rst = need(figures, f"vrst_{suffix}")
     vref = need(figures, "vref")
@@ -88,7 +94,7 @@ def pixel(figures, suffix, c_pd, t_step, vdd_logic):
     return result
 
 
-def pixels(figures):
+def pixels(figures, replayed):
     suffixes = sorted({name[len("iph_"):] for name in figures if name.startswith("iph_")})
     if not suffixes:
         raise BenchError("no pixel photocurrent iph_* given")
@@ -96,15 +102,19 @@ def pixels(figures):
                        need(figures, "t0"), need(figures, "vrst_cal"), need(figures, "vref"))
     t_step = need(figures, "td_step")
     vdd_logic = need(figures, "vdd_logic")
-    converted = [pixel(figures, suffix, c_pd, t_step, vdd_logic)
+    converted = [pixel(figures, suffix, c_pd, t_step, vdd_logic, replayed)
                  for suffix in suffixes if suffix != "cal"]
     if not converted:
         raise BenchError("no converting pixel given")
     return c_pd, sorted(converted, key=lambda entry: entry["iph"])
 
 
-def report(figures, bench):
-    c_pd, converted = pixels(figures)
+def report(figures, bench, image=REPLAY):
+    replayed = {}
+    if bench == "transfer":
+        decisions = {suffix: need(figures, f"tdec_{suffix}") for suffix in REPLAYED}
+        replayed = replay(need(figures, "t0"), decisions, image)
+    c_pd, converted = pixels(figures, replayed)
     out = {"c_pd_ff": c_pd * 1e15}
     out["code_error_lsb"] = max(abs(entry["error"]) for entry in converted)
     if all("error_ramp" in entry for entry in converted):
@@ -128,7 +138,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         out = report(read_figures(os.path.join(folder, "conversion.txt")), argv[1])
-    except BenchError as error:
+    except FigureError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():

@@ -1,46 +1,15 @@
 """Input offset of the comparator from two falling ramps, with the delay term extrapolated away."""
 
-import math
 import os
-import re
 import sys
 
+from figures import FigureError, read_figures
+
 NAMES = ("slope_1", "level_1", "slope_2", "level_2")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-class OffsetError(Exception):
+class OffsetError(FigureError):
     pass
-
-
-def read_raw(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise OffsetError(f"cannot read {path}: {error}")
-    values = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise OffsetError(f"{path}:{number}: unparsed line: {line!r}")
-        name, text = match.groups()
-        if name not in NAMES:
-            raise OffsetError(f"{path}:{number}: unknown name {name}")
-        if name in values:
-            raise OffsetError(f"{path}:{number}: {name} given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise OffsetError(f"{path}:{number}: {name} is not a number: {text!r}")
-        if not math.isfinite(value):
-            raise OffsetError(f"{path}:{number}: {name} is not finite")
-        values[name] = value
-    if missing := [name for name in NAMES if name not in values]:
-        raise OffsetError(f"{path}: missing {', '.join(missing)}")
-    return values
 
 
 def offset(slope_1, level_1, slope_2, level_2):
@@ -58,9 +27,9 @@ def main():
         print("offset: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        values = read_raw(os.path.join(folder, "offset_raw.txt"))
+        values = read_figures(os.path.join(folder, "offset_raw.txt"), NAMES)
         vos = offset(*(values[name] for name in NAMES))
-    except OffsetError as error:
+    except FigureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {vos * 1e3:.6g}")

@@ -1,6 +1,14 @@
 * bench photodiode
 .subckt photodiode pd vssa iph=10n
-xcapacitor pd vssa cap_cmim w=8.11u l=8.11u $ 100 fF at 1.5 fF/um2 plus edge
-xclamp vssa pd dantenna w=3u l=3u $ 9 um2: holds 1 uA at -0.66 to -0.79 V, adds 5 fF at reset
+
+* 100 fF at 1.5 fF/um2 plus edge
+xcapacitor pd vssa cap_cmim w=8.11u l=8.11u
+
+* The substrate clamp is the n+ to substrate junction of an hv NMOS with gate, drain and
+* source on pd. The kit's dantenna steps its current by 37 pA at 78 mV of reverse bias and
+* stops any transient that crosses there, while this junction model is smooth.
+* small, for about 4 fF on pd; holds 60 nA at -0.69 V and 1 uA at -0.77 V
+xclamp pd pd pd vssa sg13_hv_nmos w=1u l=0.45u
+
 iphoto pd vssa dc {iph}
 .ends photodiode

@@ -25,7 +25,8 @@ xmirror iref vbp vdda_mirror 0 bias_mirror
 * rst_b follows the ramping rail until the reset
 vrst_b rst_b_source 0 pwl(0 0 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
 xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u
-vclock clock_source 0 pulse(0 {vdd_logic} 15.375n 0.5n 0.5n 15.125n 31.25n)
+* the clock starts once the rails are up, on the same phase as in every frame
+vclock clock_source 0 pulse(0 {vdd_logic} 1.015375u 0.5n 0.5n 15.125n 31.25n)
 vrst_n rst_n_source 0 pwl(0 0 2.0078125u 0 2.0083125u {vdd_logic})
 xclock clk clock_source vbench 0 sg13g2_buf_1
 xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1
@@ -53,7 +54,7 @@ xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
 .control
 run
 
-meas tran t0 when v(clk)=$&half_logic fall=64 > /dev/null
+meas tran t0 when v(clk)=$&half_logic fall=32 > /dev/null
 meas tran vrst_0 find v(pd) at=t0 > /dev/null
 meas tran vrst_cal find v(pd_cal) at=t0 > /dev/null
 meas tran tcross_cal when v(pd_cal)=$&vref_level fall=1 from=t0 > /dev/null

@@ -6,7 +6,6 @@ needle-pixel transfer, five photocurrents spanning codes 16 to 240
 .include ../spice/pixel.spice
 .include photodiode.spice
 .include frame.spice
-.include counter_bank.spice
 
 * photocurrents for codes 16, 72, 128, 184 and 240 at the typical capacitance
 .param iph_1=27.6n iph_2=36.1n iph_3=52.1n iph_4=93.9n iph_5=472n iph_calibration=60n
@@ -23,7 +22,8 @@ iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
 xdrivers clk rst_n rst_b vdda_pixel vbench 0 frame_drivers
 
-* five pixels, each dec loaded by a kit gate input
+* five pixels, each dec loaded by a kit gate input; their counters are replayed in icarus
+* from the decision times, because a co-simulation of them slows this run more than tenfold
 xpixel1 pd1 rst_b vref vbp dec1 vdda_pixel vdd_pixel_logic 0 pixel
 xdiode1 pd1 0 photodiode iph={iph_1}
 xload1 gate1 dec1 vbench vbench 0 sg13g2_and2_1
@@ -39,12 +39,6 @@ xload4 gate4 dec4 vbench vbench 0 sg13g2_and2_1
 xpixel5 pd5 rst_b vref vbp dec5 vdda_pixel vdd_pixel_logic 0 pixel
 xdiode5 pd5 0 photodiode iph={iph_5}
 xload5 gate5 dec5 vbench vbench 0 sg13g2_and2_1
-
-* the five counters in one icarus run
-xbank clk rst_n dec1 dec2 dec3 dec4 dec5
-+ c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 c2b0 c2b1 c2b2 c2b3 c2b4 c2b5 c2b6 c2b7
-+ c3b0 c3b1 c3b2 c3b3 c3b4 c3b5 c3b6 c3b7 c4b0 c4b1 c4b2 c4b3 c4b4 c4b5 c4b6 c4b7
-+ c5b0 c5b1 c5b2 c5b3 c5b4 c5b5 c5b6 c5b7 vbench 0 counter_bank
 
 * calibration pixel, step replica and ramp replicas on the spare supply
 xcal_pixel pd_cal rst_b vref vbp dec_cal vdda_spare vbench 0 pixel
@@ -73,12 +67,7 @@ xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_n
 .csparam half_logic={vdd_logic/2}
 
 .save v(clk) v(pd_cal) v(dec_step) v(dec_ramp1) v(dec_ramp2) v(dec_ramp3) v(dec_ramp4) v(dec_ramp5)
-.save v(pd1) v(pd2) v(pd3) v(pd4) v(pd5)
-.save v(c1b0) v(c1b1) v(c1b2) v(c1b3) v(c1b4) v(c1b5) v(c1b6) v(c1b7)
-.save v(c2b0) v(c2b1) v(c2b2) v(c2b3) v(c2b4) v(c2b5) v(c2b6) v(c2b7)
-.save v(c3b0) v(c3b1) v(c3b2) v(c3b3) v(c3b4) v(c3b5) v(c3b6) v(c3b7)
-.save v(c4b0) v(c4b1) v(c4b2) v(c4b3) v(c4b4) v(c4b5) v(c4b6) v(c4b7)
-.save v(c5b0) v(c5b1) v(c5b2) v(c5b3) v(c5b4) v(c5b5) v(c5b6) v(c5b7)
+.save v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5)
 .tran 1n 10u
 
 .control
@@ -100,75 +89,40 @@ meas tran vrst_1 find v(pd1) at=t0 > /dev/null
 meas tran tramp_1 when v(dec_ramp1)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_1 = tramp_1 - $&tcross_1
 let iph_1 = $&iph_1
-meas tran bit0_1 find v(c1b0) at=9.9u > /dev/null
-meas tran bit1_1 find v(c1b1) at=9.9u > /dev/null
-meas tran bit2_1 find v(c1b2) at=9.9u > /dev/null
-meas tran bit3_1 find v(c1b3) at=9.9u > /dev/null
-meas tran bit4_1 find v(c1b4) at=9.9u > /dev/null
-meas tran bit5_1 find v(c1b5) at=9.9u > /dev/null
-meas tran bit6_1 find v(c1b6) at=9.9u > /dev/null
-meas tran bit7_1 find v(c1b7) at=9.9u > /dev/null
 print iph_1 vrst_1 td_ramp_1 >> conversion.txt
-print bit0_1 bit1_1 bit2_1 bit3_1 bit4_1 bit5_1 bit6_1 bit7_1 >> conversion.txt
+meas tran tdec_1 when v(dec1)=$&half_logic rise=1 from=t0 > /dev/null
+print tdec_1 >> conversion.txt
 
 meas tran vrst_2 find v(pd2) at=t0 > /dev/null
 meas tran tramp_2 when v(dec_ramp2)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_2 = tramp_2 - $&tcross_2
 let iph_2 = $&iph_2
-meas tran bit0_2 find v(c2b0) at=9.9u > /dev/null
-meas tran bit1_2 find v(c2b1) at=9.9u > /dev/null
-meas tran bit2_2 find v(c2b2) at=9.9u > /dev/null
-meas tran bit3_2 find v(c2b3) at=9.9u > /dev/null
-meas tran bit4_2 find v(c2b4) at=9.9u > /dev/null
-meas tran bit5_2 find v(c2b5) at=9.9u > /dev/null
-meas tran bit6_2 find v(c2b6) at=9.9u > /dev/null
-meas tran bit7_2 find v(c2b7) at=9.9u > /dev/null
 print iph_2 vrst_2 td_ramp_2 >> conversion.txt
-print bit0_2 bit1_2 bit2_2 bit3_2 bit4_2 bit5_2 bit6_2 bit7_2 >> conversion.txt
+meas tran tdec_2 when v(dec2)=$&half_logic rise=1 from=t0 > /dev/null
+print tdec_2 >> conversion.txt
 
 meas tran vrst_3 find v(pd3) at=t0 > /dev/null
 meas tran tramp_3 when v(dec_ramp3)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_3 = tramp_3 - $&tcross_3
 let iph_3 = $&iph_3
-meas tran bit0_3 find v(c3b0) at=9.9u > /dev/null
-meas tran bit1_3 find v(c3b1) at=9.9u > /dev/null
-meas tran bit2_3 find v(c3b2) at=9.9u > /dev/null
-meas tran bit3_3 find v(c3b3) at=9.9u > /dev/null
-meas tran bit4_3 find v(c3b4) at=9.9u > /dev/null
-meas tran bit5_3 find v(c3b5) at=9.9u > /dev/null
-meas tran bit6_3 find v(c3b6) at=9.9u > /dev/null
-meas tran bit7_3 find v(c3b7) at=9.9u > /dev/null
 print iph_3 vrst_3 td_ramp_3 >> conversion.txt
-print bit0_3 bit1_3 bit2_3 bit3_3 bit4_3 bit5_3 bit6_3 bit7_3 >> conversion.txt
+meas tran tdec_3 when v(dec3)=$&half_logic rise=1 from=t0 > /dev/null
+print tdec_3 >> conversion.txt
 
 meas tran vrst_4 find v(pd4) at=t0 > /dev/null
 meas tran tramp_4 when v(dec_ramp4)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_4 = tramp_4 - $&tcross_4
 let iph_4 = $&iph_4
-meas tran bit0_4 find v(c4b0) at=9.9u > /dev/null
-meas tran bit1_4 find v(c4b1) at=9.9u > /dev/null
-meas tran bit2_4 find v(c4b2) at=9.9u > /dev/null
-meas tran bit3_4 find v(c4b3) at=9.9u > /dev/null
-meas tran bit4_4 find v(c4b4) at=9.9u > /dev/null
-meas tran bit5_4 find v(c4b5) at=9.9u > /dev/null
-meas tran bit6_4 find v(c4b6) at=9.9u > /dev/null
-meas tran bit7_4 find v(c4b7) at=9.9u > /dev/null
 print iph_4 vrst_4 td_ramp_4 >> conversion.txt
-print bit0_4 bit1_4 bit2_4 bit3_4 bit4_4 bit5_4 bit6_4 bit7_4 >> conversion.txt
+meas tran tdec_4 when v(dec4)=$&half_logic rise=1 from=t0 > /dev/null
+print tdec_4 >> conversion.txt
 
 meas tran vrst_5 find v(pd5) at=t0 > /dev/null
 meas tran tramp_5 when v(dec_ramp5)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_5 = tramp_5 - $&tcross_5
 let iph_5 = $&iph_5
-meas tran bit0_5 find v(c5b0) at=9.9u > /dev/null
-meas tran bit1_5 find v(c5b1) at=9.9u > /dev/null
-meas tran bit2_5 find v(c5b2) at=9.9u > /dev/null
-meas tran bit3_5 find v(c5b3) at=9.9u > /dev/null
-meas tran bit4_5 find v(c5b4) at=9.9u > /dev/null
-meas tran bit5_5 find v(c5b5) at=9.9u > /dev/null
-meas tran bit6_5 find v(c5b6) at=9.9u > /dev/null
-meas tran bit7_5 find v(c5b7) at=9.9u > /dev/null
 print iph_5 vrst_5 td_ramp_5 >> conversion.txt
-print bit0_5 bit1_5 bit2_5 bit3_5 bit4_5 bit5_5 bit6_5 bit7_5 >> conversion.txt
+meas tran tdec_5 when v(dec5)=$&half_logic rise=1 from=t0 > /dev/null
+print tdec_5 >> conversion.txt
 .endc
 .end

@@ -30,8 +30,67 @@ Half-tripped armed latch at ff_hot
 Wrong sheet resistance for rppd
    rppd was first sized at 1360 ohm/sq, which is rhigh's value. rppd is about 260 ohm/sq, so the source resistor was resized.
 
-Bench photodiode
-----------------
+Reset switch and bench photodiode
+---------------------------------
+
+Reset switch too narrow
+   At w = 0.3 um the reset left pd 12 to 16 mV below vdda under 1 uA of photocurrent. The switch was widened to 0.6 um.
+
+Clamp deeper than -0.5 V
+   No dantenna reaches -0.5 V without adding tens of fF to pd (100 um2 is already about 94 fF at zero bias). The 9 um2 diode holds 1 uA at -0.66 V (ff_hot) to -0.79 V (ss_cold) and adds 5 fF.
+
+Idle window too late
+   The pixel current keeps falling after the decision, so a window from 4 to 6 us read 2.0 nA against 7.3 nA from 3 to 4 us. The window was moved to 3 to 5 us, which opens as pd settles and gives the higher figure.
+
+Crossing slope off at the outer corners
+   With a fixed photocurrent the slope was 0.090 V/us at ss_cold and 0.112 V/us at ff_hot, because the cmim follows the cap corner. The crossing bench scales the photocurrent with the kit's cap_carea and now gives 0.099 to 0.102 V/us.
+
+Crossing slope read across the decision
+   The slope figure first spanned the decision and read 0.117 V/us, because pd falls faster once the tail is cut. It is now taken over the 100 mV before the crossing.
+
+Offset operating point
+   Four of 30 seeds fell back to a transient operating point. rst_b now starts low, so the latch is in reset at the operating point.
+
+Reset switch stress under ordinary light
+   With pd clamped by the substrate diode the reset switch held 4.27 V from gate and source to drain at ff_hot (idle bench), beyond the kit's 3.3 V rating. An anti-blooming hv NMOS (drain on vdda, source on pd, gate on vdd_logic) now holds pd near 0.37 V (tt) to 0.53 V (ff_hot). The idle bench gave 3.07 V at ff_hot. The idle current rose from 0.6 nA to 8.9 nA at ff_hot because the new device carries 1 uA of photocurrent at about 3 V drain to source, where the kit's model gives about 0.55 % of it as substrate current (5.5 nA at tt in an operating point of the device alone).
 
 Transient stop at the dantenna clamp
-   Every transient in which pd fell through about 78 mV stopped with 'timestep too small' at the internal node of the kit's dantenna. The kit's darea model carries a soft-breakdown term that ngspice adds only beyond -3 n Vt, which makes a 37 pA step in the diode current there (seen in a DC sweep of the diode alone).
+   Transients at the mid-scale photocurrent in which pd fell through about 78 mV stopped with 'timestep too small' at the internal node of the kit's dantenna (a run at 1 uA passed). The kit's darea model carries a soft-breakdown term that ngspice adds only beyond -3 n Vt, which makes a 37 pA step in the diode current there (seen in a DC sweep of the diode alone). A dpantenna clamp was tried and stopped in the mid-scale run as well. With pd held up by the anti-blooming device the diode no longer came near 78 mV in a frame, and the mid-scale run completed, but the startup run still stopped at 0.6 us, when the rising vdd_logic turned the anti-blooming device on and lifted pd from the clamp through 78 mV. The bench photodiode's clamp is now the n+ to substrate junction of an hv NMOS whose other terminals are all on pd, which holds 60 nA at -0.69 V and 1 uA at -0.77 V (a transient of the photodiode alone).
+
+Counter
+-------
+
+Kit Verilog models in Icarus
+   Icarus 13 rejects 68 ifnone edge-sensitive path lines in 17 kit cells. All of them carry zero delays, so they are dropped from a copy that the build makes.
+
+Race in the gate-level testbench
+   The testbench counted 57 instead of 56 because dec changed in the time step of a clock fall and the zero-delay gates raced. The controls now change a quarter period after the clock fall.
+
+Unknown code at the start of the RTL testbench
+   rst_n set low in its declaration gives no negedge event, so code started unknown. The testbench starts rst_n high and then drops it.
+
+Inverters beside each flop
+   The first synthesis gave 27 cells (sg13g2_dfrbpq_1 and 14 inverters). The flops without Q_N are now excluded, so each stage uses its own Q_N, and the counter has 13 cells.
+
+Two counters in one co-simulation
+   A second d_cosim instance in one ngspice run crashed ("this VVP simulation has already run"). The transfer bench runs its five counters as one Icarus module (counter_bank).
+
+Extra count at the reset release
+   With rst_n leading a clock fall by 0.6 ns or more the counter added a count, and the frame released rst_n only 0.25 ns after the fall. rst_n now rises a quarter period after the fall, in the middle of the clock's low phase, and t0 is taken at that fall.
+
+Counter power
+-------------
+
+The counter power row (at most 1 uW at mid-scale, typical) is below the floor of the kit's flip-flops. Each attempt is recorded here. The row stays pending.
+
+Attempt 1
+   13 cells, the clock gate as a NAND2 of clk and rst_n followed by a NOR2 with dec. The gate kept toggling after dec and drew 295 nW while held. Frame power 1.90 uW at tt (the counter alone at transistors over one mid-scale frame).
+
+Attempt 2
+   The enable kept as its own net, so clk passes one AND2 and the gate holds still after dec (2.3 nW held). Frame power 1.71 uW at tt in the same run, and 1.85 uW in the midscale bench (two frames at code 139, schematic). The kit flip-flop costs about 134 fJ a count, about two flop clock cycles for each count of a ripple counter.
+
+Simulation
+----------
+
+Timestep too small in the clock buffer
+   After the bench photodiode and the rst_n release changed, the mid-scale run stopped with 'timestep too small' inside the kit's sg13g2_buf_1 that drives the clock (at 4.8 us), although an earlier run of the same frame had passed. Slower clock edges (1 ns) and the default reltol each stopped earlier (2.5 us and 2.1 us). A shunt of 1 Tohm from every node to ground (rshunt=1e12 in the simulator options) let the same deck pass, and it is now set for every bench. It adds at most a few pA to any node, against 27 nA of the darkest conversion's photocurrent and the 20 nA idle limit.

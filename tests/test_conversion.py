@@ -63,17 +63,51 @@ def test_worst_error_in_both_orders():
         assert out["code_error_lsb"] == pytest.approx(3.0, abs=1e-3)
 
 
+def transfer_figures(pixels):
+    # pixels: suffix -> (photocurrent, decision time in LSB after t0)
+    figures = {"vref": 1.5, "t0": 2e-6, "vdd_logic": 1.2, "td_step": 60e-9,
+               "iph_cal": 45e-9, "tcross_cal": 6e-6, "vrst_cal": 3.3}
+    for suffix, (i_ph, lsbs) in pixels.items():
+        figures[f"iph_{suffix}"] = i_ph
+        figures[f"vrst_{suffix}"] = 3.3
+        figures[f"tdec_{suffix}"] = 2e-6 + lsbs * conversion.LSB
+    return figures
+
+
+def test_replay_counts_rising_edges():
+    # rising edges at t0 + (k + 1/2) LSB: 10.7 LSB catches 11 of them, where falling edges would give 10
+    decisions = {"1": 10.7, "2": 9.6, "3": 96.0, "4": 32.0, "5": 1000.0}
+    codes = conversion.replay(2e-6, {key: 2e-6 + value * conversion.LSB for key, value in decisions.items()})
+    assert codes == {"1": 11, "2": 10, "3": 96, "4": 32, "5": 255}
+
+
 def test_monotonic_step_sorted_by_light():
     # listed out of order: the brightest pixel has the lowest code
-    figures = figures_for({"0": (90e-9, 66), "1": (45e-9, 130), "2": (180e-9, 34)})
+    figures = transfer_figures({"1": (50e-9, 32.0), "2": (30e-9, 200.2), "3": (70e-9, 9.6),
+                                "4": (40e-9, 96.0), "5": (60e-9, 10.7)})
     out = conversion.report(figures, "transfer")
-    assert out["min_code_step"] == 32
-    assert out["code_0"] == 130 and out["code_2"] == 34
+    assert out["min_code_step"] == 1
+    assert out["code_0"] == 200 and out["code_4"] == 10
 
 
 def test_non_monotonic_gives_negative_step():
-    figures = figures_for({"0": (90e-9, 140), "1": (45e-9, 130)})
-    assert conversion.report(figures, "transfer")["min_code_step"] == -10
+    figures = transfer_figures({"1": (30e-9, 90.0), "2": (40e-9, 96.0), "3": (50e-9, 32.0),
+                                "4": (60e-9, 10.7), "5": (70e-9, 9.6)})
+    assert conversion.report(figures, "transfer")["min_code_step"] == -6
+
+
+def test_replay_missing_decision_fails():
+    figures = transfer_figures({"1": (30e-9, 90.0), "2": (40e-9, 96.0), "3": (50e-9, 32.0),
+                                "4": (60e-9, 10.7), "5": (70e-9, 9.6)})
+    del figures["tdec_3"]
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "transfer")
+
+
+def test_replay_missing_image_fails(tmp_path):
+    decisions = {key: 3e-6 for key in conversion.REPLAYED}
+    with pytest.raises(conversion.BenchError):
+        conversion.replay(2e-6, decisions, image=str(tmp_path / "absent.vvp"))
 
 
 def test_missing_figure_fails():
