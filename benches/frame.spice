@@ -2,9 +2,10 @@
 
 * clock, rst_n and rst_b of a 10 us frame; t0 = 2 us, at a clock fall
 * rst_n rises a quarter period after t0, in the middle of the clock's low phase, because
-* a release that leads the clock fall by 0.6 ns already adds a count
+* a release that leads the clock fall by 0.6 ns already adds a count; the clock edges are
+* 0.2 ns, because 0.5 ns and 1 ns edges stopped the kit buffer with a timestep too small
 .subckt frame_drivers clk rst_n rst_b vdda vbench vssa
-vclock clock_source vssa pulse(0 {vdd_logic} 15.375n 0.5n 0.5n 15.125n 31.25n)
+vclock clock_source vssa pulse(0 {vdd_logic} 15.525n 0.2n 0.2n 15.425n 31.25n)
 vrst_n rst_n_source vssa pulse({vdd_logic} 0 1u 0.5n 0.5n 1.0073125u 10u)
 xclock clk clock_source vbench vssa sg13g2_buf_1
 xrst_n rst_n rst_n_source vbench vssa sg13g2_buf_1

@@ -7,7 +7,7 @@ needle-pixel mid-scale conversion, counter at transistors
 .include photodiode.spice
 .include frame.spice
 
-.param iph_pixel=52n iph_calibration=60n
+.param iph_pixel=50.3n iph_calibration=60n
 
 * supplies, each measured apart
 vpixel vdda_pixel 0 {vdd}

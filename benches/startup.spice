@@ -8,7 +8,8 @@ needle-pixel first conversion after both rails ramp up from zero
 .include frame.spice
 .include counter_cosim.spice
 
-.param iph_pixel=52n iph_calibration=60n
+* mid-scale at every cap corner, as in the transfer bench
+.param iph_pixel={50.3n*(100f*cap_carea/1.5e-15 + 10f)/110f} iph_calibration=60n
 
 * both rails from 0 V in 1 us, then the first frame's reset
 vpixel vdda_pixel 0 pwl(0 0 1u {vdd})
@@ -26,7 +27,7 @@ xmirror iref vbp vdda_mirror 0 bias_mirror
 vrst_b rst_b_source 0 pwl(0 0 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
 xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u
 * the clock starts once the rails are up, on the same phase as in every frame
-vclock clock_source 0 pulse(0 {vdd_logic} 1.015375u 0.5n 0.5n 15.125n 31.25n)
+vclock clock_source 0 pulse(0 {vdd_logic} 1.015525u 0.2n 0.2n 15.425n 31.25n)
 vrst_n rst_n_source 0 pwl(0 0 2.0078125u 0 2.0083125u {vdd_logic})
 xclock clk clock_source vbench 0 sg13g2_buf_1
 xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1

@@ -7,9 +7,11 @@ needle-pixel transfer, five photocurrents spanning codes 16 to 240
 .include photodiode.spice
 .include frame.spice
 
-* photocurrents for codes 16, 72, 128, 184 and 240 at the typical capacitance
-.param iph_1=27.6n iph_2=36.1n iph_3=52.1n iph_4=93.9n iph_5=472n iph_calibration=60n
-.param c_nominal=114f swing=1.8
+* photocurrents for codes 16, 72, 128, 184 and 240, scaled with the mim part of the 110 fF on
+* pd so that the five codes stay inside the window at every cap corner
+.param c_nominal={100f*cap_carea/1.5e-15 + 10f} swing=1.8
+.param iph_1={26.6n*c_nominal/110f} iph_2={34.8n*c_nominal/110f} iph_3={50.3n*c_nominal/110f}
+.param iph_4={90.6n*c_nominal/110f} iph_5={455n*c_nominal/110f} iph_calibration=60n
 
 vpixel vdda_pixel 0 {vdd}
 vmirror vdda_mirror 0 {vdd}
@@ -51,11 +53,11 @@ xramp3 vref vbp dec_ramp3 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_n
 xramp4 vref vbp dec_ramp4 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_nominal*swing/iph_4} slope={iph_4/c_nominal}
 xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_nominal*swing/iph_5} slope={iph_5/c_nominal}
 
-.csparam iph_1={iph_1}
-.csparam iph_2={iph_2}
-.csparam iph_3={iph_3}
-.csparam iph_4={iph_4}
-.csparam iph_5={iph_5}
+.csparam current_1={iph_1}
+.csparam current_2={iph_2}
+.csparam current_3={iph_3}
+.csparam current_4={iph_4}
+.csparam current_5={iph_5}
 .csparam iph_calibration={iph_calibration}
 .csparam tcross_1={2u+c_nominal*swing/iph_1}
 .csparam tcross_2={2u+c_nominal*swing/iph_2}
@@ -88,7 +90,7 @@ print vdd_logic t0 td_step iph_cal vrst_cal tcross_cal >> conversion.txt
 meas tran vrst_1 find v(pd1) at=t0 > /dev/null
 meas tran tramp_1 when v(dec_ramp1)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_1 = tramp_1 - $&tcross_1
-let iph_1 = $&iph_1
+let iph_1 = $&current_1
 print iph_1 vrst_1 td_ramp_1 >> conversion.txt
 meas tran tdec_1 when v(dec1)=$&half_logic rise=1 from=t0 > /dev/null
 print tdec_1 >> conversion.txt
@@ -96,7 +98,7 @@ print tdec_1 >> conversion.txt
 meas tran vrst_2 find v(pd2) at=t0 > /dev/null
 meas tran tramp_2 when v(dec_ramp2)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_2 = tramp_2 - $&tcross_2
-let iph_2 = $&iph_2
+let iph_2 = $&current_2
 print iph_2 vrst_2 td_ramp_2 >> conversion.txt
 meas tran tdec_2 when v(dec2)=$&half_logic rise=1 from=t0 > /dev/null
 print tdec_2 >> conversion.txt
@@ -104,7 +106,7 @@ print tdec_2 >> conversion.txt
 meas tran vrst_3 find v(pd3) at=t0 > /dev/null
 meas tran tramp_3 when v(dec_ramp3)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_3 = tramp_3 - $&tcross_3
-let iph_3 = $&iph_3
+let iph_3 = $&current_3
 print iph_3 vrst_3 td_ramp_3 >> conversion.txt
 meas tran tdec_3 when v(dec3)=$&half_logic rise=1 from=t0 > /dev/null
 print tdec_3 >> conversion.txt
@@ -112,7 +114,7 @@ print tdec_3 >> conversion.txt
 meas tran vrst_4 find v(pd4) at=t0 > /dev/null
 meas tran tramp_4 when v(dec_ramp4)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_4 = tramp_4 - $&tcross_4
-let iph_4 = $&iph_4
+let iph_4 = $&current_4
 print iph_4 vrst_4 td_ramp_4 >> conversion.txt
 meas tran tdec_4 when v(dec4)=$&half_logic rise=1 from=t0 > /dev/null
 print tdec_4 >> conversion.txt
@@ -120,7 +122,7 @@ print tdec_4 >> conversion.txt
 meas tran vrst_5 find v(pd5) at=t0 > /dev/null
 meas tran tramp_5 when v(dec_ramp5)=$&half_logic rise=1 from=t0 > /dev/null
 let td_ramp_5 = tramp_5 - $&tcross_5
-let iph_5 = $&iph_5
+let iph_5 = $&current_5
 print iph_5 vrst_5 td_ramp_5 >> conversion.txt
 meas tran tdec_5 when v(dec5)=$&half_logic rise=1 from=t0 > /dev/null
 print tdec_5 >> conversion.txt
