@@ -94,3 +94,9 @@ Simulation
 
 Timestep too small in the clock buffer
    After the bench photodiode and the rst_n release changed, the mid-scale run stopped with 'timestep too small' inside the kit's sg13g2_buf_1 that drives the clock (at 4.8 us), although an earlier run of the same frame had passed. Slower clock edges (1 ns) and the default reltol each stopped earlier (2.5 us and 2.1 us). A shunt of 1 Tohm from every node to ground (rshunt=1e12 in the simulator options) let the same deck pass, and it is now set for every bench. It adds at most a few pA to any node, against 27 nA of the darkest conversion's photocurrent and the 20 nA idle limit.
+
+Timestep too small again at the clock's edges
+   Once the photocurrents were scaled with the cap corner, the mid-scale frame stopped again with 'timestep too small' in the same clock buffer, with 0.5 ns edges on the clock source. The source edges are now 0.2 ns, with the same mid-edge times, and the mid-scale, transfer and startup benches run through at every corner they name.
+
+Operating point of the transfer deck at ff_hot
+   The transfer deck (five pixels, a calibration pixel and six replica comparators) found its operating point at ff_hot only by ngspice's transient fallback, after gmin and source stepping failed; dropping any one group of instances let gmin stepping converge, and larger iteration limits did not. The frame now starts in reset (rst_b low for the first 2 us, from 1 us before), which holds pd at vdda and every latch in its reset state, and gmin stepping converges (signoff sim transfer at ff_hot, schematic: 0.62 LSB, as before within 0.06 LSB).
