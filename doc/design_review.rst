@@ -100,5 +100,5 @@ The plan was reviewed before design work by reading it against the specification
    * - R3
      - Under ordinary light pd reaches the clamp at -0.5 V about 2 us before the next reset, so the reset PMOS holds 4.1 V from gate and source to drain at 3.6 V, beyond the 3.3 V rating.
      - serious
-     - Fixed. The reset switch now carries an anti-blooming hv NMOS (drain on vdda, source on pd, gate on vdd_logic), so pd stops near 0.37 V (tt) to 0.53 V (ff_hot) instead of at the substrate clamp. The idle bench subtracts the photocurrent that this device returns through vdda, and a goal holds its max_device_v to 3.3 V. The idle run at ff_hot gave 3.07 V (schematic).
-     - idle (current_na, max_device_v with its goal).
+     - Fixed. The reset switch now carries an anti-blooming hv NMOS (drain on vdda, source on pd, gate on vdd_logic), so pd stops near 0.37 V (tt) to 0.53 V (ff_hot) instead of at the substrate clamp. The idle bench subtracts the photocurrent that this device returns through vdda, and the project's own row hv_device_voltage holds the largest voltage across the switch, the anti-blooming device, the input pair and the level shifter to the kit's 3.3 V rating at every corner. The idle run at ff_hot gave 3.07 V (schematic).
+     - idle (current_na; max_device_v, judged by hv_device_voltage).

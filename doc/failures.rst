@@ -99,4 +99,7 @@ Timestep too small again at the clock's edges
    Once the photocurrents were scaled with the cap corner, the mid-scale frame stopped again with 'timestep too small' in the same clock buffer, with 0.5 ns edges on the clock source. The source edges are now 0.2 ns, with the same mid-edge times, and the mid-scale, transfer and startup benches run through at every corner they name.
 
 Operating point of the transfer deck at ff_hot
-   The transfer deck (five pixels, a calibration pixel and six replica comparators) found its operating point at ff_hot only by ngspice's transient fallback, after gmin and source stepping failed; dropping any one group of instances let gmin stepping converge, and larger iteration limits did not. The frame now starts in reset (rst_b low for the first 2 us, from 1 us before), which holds pd at vdda and every latch in its reset state, and gmin stepping converges (signoff sim transfer at ff_hot, schematic: 0.62 LSB, as before within 0.06 LSB).
+   The transfer deck (five pixels, a calibration pixel and six replica comparators) found its operating point at ff_hot only by ngspice's transient fallback, after gmin and source stepping failed. Dropping any one group of instances let gmin stepping converge, and larger iteration limits did not. The pixels' frame now starts in reset (rst_b low for the first 2 us, from 1 us before), which holds pd at vdda and every pixel latch in its reset state, and gmin stepping converges (signoff sim transfer at ff_hot, schematic: 0.62 LSB, 0.67 LSB before). The replicas keep their reset from 1 us to 2 us, for the reason below.
+
+Reset held low through power-up
+   Still open. With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. The case stays in the pending list (startup-reset-held); it was seen in one run at ff_hot, schematic, and was not run at the other corners.
