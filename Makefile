@@ -36,8 +36,5 @@ $(COUNTER)/sg13g2_stdcell_icarus.v: $(KIT_VERILOG)/sg13g2_stdcell.v
 $(COUNTER)/counter_cosim.vvp: $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
 	iverilog -g2012 -s counter -o $@ $^
 
-$(COUNTER)/counter_bank.vvp: benches/counter_bank.sv $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
-	iverilog -g2012 -s counter_bank -o $@ $^
-
 $(COUNTER)/counter_replay.vvp: benches/counter_replay.sv benches/counter_bank.sv $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
 	iverilog -g2012 -s counter_replay -o $@ $^

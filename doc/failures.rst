@@ -73,7 +73,7 @@ Inverters beside each flop
    The first synthesis gave 27 cells (sg13g2_dfrbpq_1 and 14 inverters). The flops without Q_N are now excluded, so each stage uses its own Q_N, and the counter has 13 cells.
 
 Two counters in one co-simulation
-   A second d_cosim instance in one ngspice run crashed ("this VVP simulation has already run"). The transfer bench runs its five counters as one Icarus module (counter_bank).
+   A second d_cosim instance in one ngspice run crashed ("this VVP simulation has already run"). The five counters of the transfer bench were then co-simulated as one Icarus module (counter_bank), which slowed the run more than tenfold. The transfer bench now records each pixel's decision time, and the same module is replayed in Icarus from those times after the run.
 
 Extra count at the reset release
    With rst_n leading a clock fall by 0.6 ns or more the counter added a count, and the frame released rst_n only 0.25 ns after the fall. rst_n now rises a quarter period after the fall, in the middle of the clock's low phase, and t0 is taken at that fall.
