@@ -21,16 +21,10 @@ module counter_replay;
   initial begin
     if (!$value$plusargs("t0=%d", t0)) $fatal(1, "missing +t0");
     if (t0 <= PERIOD) $fatal(1, "t0 too early");
-    if (!$value$plusargs("dec1=%d", value)) $fatal(1, "missing +dec1");
-    decision[1] = value;
-    if (!$value$plusargs("dec2=%d", value)) $fatal(1, "missing +dec2");
-    decision[2] = value;
-    if (!$value$plusargs("dec3=%d", value)) $fatal(1, "missing +dec3");
-    decision[3] = value;
-    if (!$value$plusargs("dec4=%d", value)) $fatal(1, "missing +dec4");
-    decision[4] = value;
-    if (!$value$plusargs("dec5=%d", value)) $fatal(1, "missing +dec5");
-    decision[5] = value;
+    for (int pixel = 1; pixel <= 5; pixel++) begin
+      if (!$value$plusargs($sformatf("dec%0d=%%d", pixel), value)) $fatal(1, "missing +dec%0d", pixel);
+      decision[pixel] = value;
+    end
   end
 
   // clock falls at t0 + k * PERIOD and rises half a period later
