@@ -1,4 +1,7 @@
 * bench photodiode
+
+* the 110 fF on pd with its mim part at the corner, for photocurrents that keep their codes
+.param c_photodiode={100f*cap_carea/1.5e-15 + 10f}
 .subckt photodiode pd vssa iph=10n
 
 * 100 fF at 1.5 fF/um2 plus edge

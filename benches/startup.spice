@@ -9,7 +9,7 @@ needle-pixel first conversion after both rails ramp up from zero
 .include counter_cosim.spice
 
 * mid-scale at every cap corner, as in the transfer bench
-.param iph_pixel={50.3n*(100f*cap_carea/1.5e-15 + 10f)/110f} iph_calibration=60n
+.param iph_pixel={50.3n*c_photodiode/110f} iph_calibration=60n
 
 * both rails from 0 V in 1 us, then the first frame's reset
 vpixel vdda_pixel 0 pwl(0 0 1u {vdd})
