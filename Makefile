@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COUNTER = build/counter
 
-.PHONY: build counter midscale test signoff clean
+.PHONY: build counter midscale test signoff crossings clean
 
 build: counter
 
@@ -15,6 +15,11 @@ test: build
 
 signoff: build
 	signoff run signoff/needle_pixel.toml
+
+# slow and hot, fast at the low supply and cold, the opposite passives and split rails,
+# outside CI; doc/crossings.rst records the figures
+crossings: build
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

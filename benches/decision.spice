@@ -3,8 +3,8 @@ decision delay after a 10 mV overdrive step
 .include ../spice/comparator.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/level_shifter.spice
+.include reference.spice
 
-.param vref={vdd-1.8}
 .param tstep=4u
 .csparam tstep={tstep}
 .csparam tmid={tstep+0.5n}
@@ -21,13 +21,13 @@ vlogic vdd_logic 0 {vdd_logic}
 iref vdd_mirror iref 50n
 xbias iref vbp vdd_mirror 0 bias_mirror
 
-* re-arm, rst_b low from 0.5 us to 1.5 us
-vrst rst_source 0 pulse({vdd} 0 0.5u 1n 1n 1u 20u)
+* in reset from the start to 1.5 us, so the operating point is defined
+vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 xrrst rst_source rst_b 0 rsil w=0.5u l=10u
 
 * inputs
-vinn inn 0 {vref}
-vinp inp_source 0 pwl(0 {vref+0.1} {tstep} {vref+0.1} {tstep+1n} {vref-0.01})
+xreference inn 0 vref_source
+vinp inp_source 0 pwl(0 {vref_level+0.1} {tstep} {vref_level+0.1} {tstep+1n} {vref_level-0.01})
 * about 10 kohm of source impedance
 xrinp inp_source inp 0 rppd w=0.5u l=19u
 
@@ -36,7 +36,7 @@ xcomparator inp inn out en_b vbp rst_b vdda 0 comparator
 xshifter out dec vdd_logic 0 level_shifter
 xgate gated dec vdd_logic vdd_logic 0 sg13g2_and2_1
 
-.save v(dec) v(out) v(xcomparator.stage) i(vanalog)
+.save v(dec) v(out) v(xcomparator.stage) v(xcomparator.xlatch.n1) i(vanalog)
 .tran 1n 8u
 
 .control
@@ -46,9 +46,9 @@ run
 meas tran tdec when v(dec)=$&half_logic rise=1 td=$&tstep > /dev/null
 let delay_ns = (tdec - $&tmid) * 1e9
 
-* the trip is taken where out falls through mid-rail, when the first inverter has switched the second
+* the trip is taken where n1 has risen 0.3 V, before the sense transistor pulls the stage down
 meas tran armed find v(xcomparator.stage) at=$&tarmed > /dev/null
-meas tran ttrip when v(out)=$&half fall=1 td=$&tstep > /dev/null
+meas tran ttrip when v(xcomparator.xlatch.n1)=0.3 rise=1 td=$&tstep > /dev/null
 meas tran trip find v(xcomparator.stage) at=ttrip > /dev/null
 let trip_gap_v = armed - trip
 

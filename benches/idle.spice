@@ -5,8 +5,9 @@ needle-pixel idle current with the photodiode clamped
 .include ../spice/level_shifter.spice
 .include ../spice/pixel.spice
 .include photodiode.spice
+.include reference.spice
 
-* strong light: decides 0.3 to 0.4 us after t0 and clamps by 3 us
+* strong light: decides 0.2 to 0.3 us after t0 and clamps within 1 us
 .param iph=1u
 
 * supplies, each measured apart
@@ -14,14 +15,15 @@ vpixel vdda_pixel 0 {vdd}
 vmirror vdda_mirror 0 {vdd}
 vshifter vdd_shifter 0 {vdd_logic}
 vbench vbench 0 {vdd_logic}
-vref vref 0 {vdd-1.8}
+xreference vref 0 vref_source
 
 * reference branch
 iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
 
-* reset, low from 1 us to t0 = 2 us
-vrst_b rst_b_source 0 pulse({vdd} 0 1u 1n 1n 999n)
+* in reset from the start, so the operating point is defined; the second frame resets the
+* decided latch (the reset edges at 3 us and t0 = 4 us) and decides again
+vrst_b rst_b_source 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
 xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u $ 1 kohm, the row driver's source impedance
 
 * pixel and its load
@@ -35,35 +37,42 @@ xload gate_out dec vbench vbench 0 sg13g2_and2_1
 .csparam half_logic={vdd_logic/2}
 
 .save v(pd) v(rst_b) v(dec) v(xpixel.out) i(vpixel)
-.save v(xpixel.xcomparator.xpreamp.tail) v(xpixel.xcomparator.xpreamp.drain1)
-.tran 1n 5u
+.save v(xpixel.xcomparator.xpreamp.tail) v(xpixel.xcomparator.balance)
+* every node, for the terminal voltages of each device over the whole frame
+.save all
+.tran 1n 7u
 
 .control
 run
 
-meas tran tdec when v(dec)=$&half_logic rise=1 from=2u
-let decision_ns = (tdec - 2u) * 1e9
+* flat netlist and waveforms for device_voltage.py
+listing e > device_voltage.net
+set filetype=ascii
+write device_voltage.raw
+
+meas tran tdec when v(dec)=$&half_logic rise=1 from=4u
+let decision_ns = (tdec - 4u) * 1e9
 
 * clamped window
 * the latch settles slowly after the decision, so the window opens as pd clamps, where the current is highest
-meas tran ipixel avg i(vpixel) from=3u to=5u
-meas tran clamp_v avg v(pd) from=3u to=5u
-* the anti-blooming clamp returns the photocurrent through vdda, so it is taken off
-let current_na = (-ipixel - $&iph) * 1e9
+meas tran ipixel avg i(vpixel) from=5u to=7u
+meas tran clamp_v avg v(pd) from=5u to=7u
+* the anti-blooming clamp takes the photocurrent from vdd_logic, so none of it is on vdda
+let current_na = -ipixel * 1e9
 
 * hv device stress in the clamped window
 let switch_gd = abs(v(rst_b) - v(pd))
 let switch_sd = abs($&vdd_analog - v(pd))
 let input_gs = abs(v(pd) - v(xpixel.xcomparator.xpreamp.tail))
-let input_gd = abs(v(pd) - v(xpixel.xcomparator.xpreamp.drain1))
+let input_gd = abs(v(pd) - v(xpixel.xcomparator.balance))
 let shifter_p_gs = abs($&vdd_digital - v(xpixel.out))
 let shifter_n_gs = abs(v(xpixel.out))
-meas tran switch_gd_max max switch_gd from=3u to=5u
-meas tran switch_sd_max max switch_sd from=3u to=5u
-meas tran input_gs_max max input_gs from=3u to=5u
-meas tran input_gd_max max input_gd from=3u to=5u
-meas tran shifter_p_gs_max max shifter_p_gs from=3u to=5u
-meas tran shifter_n_gs_max max shifter_n_gs from=3u to=5u
+meas tran switch_gd_max max switch_gd from=5u to=7u
+meas tran switch_sd_max max switch_sd from=5u to=7u
+meas tran input_gs_max max input_gs from=5u to=7u
+meas tran input_gd_max max input_gd from=5u to=7u
+meas tran shifter_p_gs_max max shifter_p_gs from=5u to=7u
+meas tran shifter_n_gs_max max shifter_n_gs from=5u to=7u
 let switch_max = (switch_gd_max + switch_sd_max + abs(switch_gd_max - switch_sd_max)) / 2
 let input_max = (input_gs_max + input_gd_max + abs(input_gs_max - input_gd_max)) / 2
 let shifter_max = (shifter_p_gs_max + shifter_n_gs_max + abs(shifter_p_gs_max - shifter_n_gs_max)) / 2

@@ -5,6 +5,7 @@ needle-pixel mid-scale conversion, counter at transistors
 .include ../spice/level_shifter.spice
 .include ../spice/pixel.spice
 .include photodiode.spice
+.include reference.spice
 .include frame.spice
 
 .param iph_pixel=50.3n iph_calibration=60n
@@ -16,7 +17,7 @@ vshifter vdd_shifter 0 {vdd_logic}
 vcounter vdd_counter 0 {vdd_logic}
 vbench vbench 0 {vdd_logic}
 vspare vdda_spare 0 {vdd}
-vref vref 0 {vdd-1.8}
+xreference vref 0 vref_source
 
 * reference branch
 iref vdda_mirror iref 50n
@@ -37,8 +38,8 @@ xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
 
 .csparam iph_pixel={iph_pixel}
 .csparam iph_calibration={iph_calibration}
-.csparam vref_level={vdd-1.8}
-.csparam armed_pd={vdd-1.7}
+.csparam vref_level={vref_level}
+.csparam armed_pd={vref_level+0.1}
 .csparam vdd_analog={vdd}
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}

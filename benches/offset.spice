@@ -2,9 +2,9 @@ comparator input offset from falling ramps at two slopes
 .include ../spice/comparator.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/level_shifter.spice
+.include reference.spice
 
 .param slope_slow=0.1e6 slope_fast=0.5e6
-.param vref={vdd-1.8}
 .param start_slow=3u start_fast=9u
 
 * supplies, each measured apart
@@ -23,11 +23,10 @@ vrst_b rst_b_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u 
 xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u $ 1 kohm, the row driver's source impedance
 
 * inp falls from vref + 100 mV to vref - 200 mV, slow then fast, and returns while decided
-vinp inp_source 0 pwl(0 {vref+0.1} {start_slow} {vref+0.1} {start_slow+0.3/slope_slow} {vref-0.2}
-+ 6.5u {vref-0.2} 6.6u {vref+0.1} {start_fast} {vref+0.1} {start_fast+0.3/slope_fast} {vref-0.2})
+vinp inp_source 0 pwl(0 {vref_level+0.1} {start_slow} {vref_level+0.1} {start_slow+0.3/slope_slow} {vref_level-0.2}
++ 6.5u {vref_level-0.2} 6.6u {vref_level+0.1} {start_fast} {vref_level+0.1} {start_fast+0.3/slope_fast} {vref_level-0.2})
 xinp inp_source inp 0 rsil w=0.5u l=71u $ 1 kohm source impedance
-vinn inn_source 0 {vref}
-xinn inn_source inn 0 rsil w=0.5u l=71u $ 1 kohm, matches the inp side
+xreference inn 0 vref_source
 
 * comparator and its loads
 xcomparator inp inn out en_b vbp rst_b vdda 0 comparator

@@ -5,77 +5,168 @@ needle-pixel first conversion after both rails ramp up from zero
 .include ../spice/level_shifter.spice
 .include ../spice/pixel.spice
 .include photodiode.spice
+.include reference.spice
 .include frame.spice
 .include counter_cosim.spice
 
-* mid-scale at every cap corner, as in the transfer bench
-.param iph_pixel={50.3n*c_photodiode/110f} iph_calibration=60n
+* mid-scale at every cap corner and supply, as in the transfer bench
+.param swing={vdd-vref_level}
+.param iph_pixel={50.3n*c_photodiode/110f*swing/1.8} iph_calibration=60n
 
-* both rails from 0 V in 1 us, then the first frame's reset
+* The expected code takes C, the reset levels and the step delay from a later frame, because a
+* calibration pixel that starts up with the pixels shares their first-frame error. With a dark
+* column of 16 on the mirror, vbp comes within 0.3 mV of its level only by frame 5 (t0 = 42 us)
+* at every corner, so that frame is the settled one.
+.param settled_frame=5
+.param t0_settled={2u+(settled_frame-1)*10u}
+
+* both rails and the reference from 0 V in 1 us
 vpixel vdda_pixel 0 pwl(0 0 1u {vdd})
 vmirror vdda_mirror 0 pwl(0 0 1u {vdd})
 vspare vdda_spare 0 pwl(0 0 1u {vdd})
 vshifter vdd_shifter 0 pwl(0 0 1u {vdd_logic})
 vcounter vdd_counter 0 pwl(0 0 1u {vdd_logic})
 vbench vbench 0 pwl(0 0 1u {vdd_logic})
-vref vref 0 pwl(0 0 1u {vdd-1.8})
+vreference vref_source 0 pwl(0 0 1u {vref_level})
+xreference vref_source vref 0 rsil w=0.5u l=71u
 
 iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
 
-* rst_b follows the ramping rail until the reset
-vrst_b rst_b_source 0 pwl(0 0 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
-xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u
-* the clock starts once the rails are up, on the same phase as in every frame
-vclock clock_source 0 pulse(0 {vdd_logic} 1.015525u 0.2n 0.2n 15.425n 31.25n)
-vrst_n rst_n_source 0 pwl(0 0 2.0078125u 0 2.0083125u {vdd_logic})
+* row drivers
+* rst_b_held is low from power-up to the first frame's release, then from 1 us to 2 us of each frame
+vrst_b_held rst_b_held_source 0 pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
+xrst_b_held rst_b_held_source rst_b_held 0 rsil w=0.5u l=71u
+* rst_b_following adds the rail's ramp until the first frame's reset
+vrst_b_ramp rst_b_following_source rst_b_held_source pwl(0 0 1u {vdd} 1.001u 0)
+xrst_b_following rst_b_following_source rst_b_following 0 rsil w=0.5u l=71u
+* The clock runs only through the first and the settled frame, on the phase of every frame,
+* because its edges set most of the run time and only those two windows are read.
+vclock_first clock_source clock_settled pulse(0 {vdd_logic} 1.015525u 0.2n 0.2n 15.425n 31.25n 290)
+vclock_settled clock_settled 0 pulse(0 {vdd_logic} {t0_settled-0.984475u} 0.2n 0.2n 15.425n 31.25n 290)
+* rst_n is low from power-up
+vrst_n rst_n_source 0 pulse(0 {vdd_logic} 2.0078125u 0.5n 0.5n 8.9916875u 10u)
 xclock clk clock_source vbench 0 sg13g2_buf_1
 xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1
 
-xpixel pd rst_b vref vbp dec vdda_pixel vdd_shifter 0 pixel
+* pixel with rst_b following the rail, its counter co-simulated
+xpixel pd rst_b_following vref vbp dec vdda_pixel vdd_shifter 0 pixel
 xdiode pd 0 photodiode iph={iph_pixel}
 xload gate dec vdd_counter vdd_counter 0 sg13g2_and2_1
 xcounter clk rst_n dec code0 code1 code2 code3 code4 code5 code6 code7 vdd_counter 0 counter_cosim
 
-xcal_pixel pd_cal rst_b vref vbp dec_cal vdda_spare vbench 0 pixel
+* pixel with rst_b held low, its counter replayed in icarus from the decision times, because
+* one ngspice run can hold one co-simulated counter only
+xpixel_held pd_held rst_b_held vref vbp dec_held vdda_pixel vdd_shifter 0 pixel
+xdiode_held pd_held 0 photodiode iph={iph_pixel}
+xload_held gate_held dec_held vdd_counter vdd_counter 0 sg13g2_and2_1
+
+* calibration pixel and step replica, both read in the settled frame
+xcal_pixel pd_cal rst_b_following vref vbp dec_cal vdda_spare vbench 0 pixel
 xcal_diode pd_cal 0 photodiode iph={iph_calibration}
 xcal_load cal_gate dec_cal vbench vbench 0 sg13g2_and2_1
-xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
+xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep={t0_settled+3u}
+
+* rest of the column
+* The other twelve pixels of the column load vbp with their tail m6 and replica source m20 only,
+* sources on vdda and drains held near their armed levels (tail 2.18 V, feed 2.0 V at tt). Whole
+* dark pixels in their place made a column run seven times slower, and vbp differed by at most
+* 21 mV during its fall and 0.2 mV once settled (tt).
+vcolumn_tail column_tail 0 pwl(0 0 1u {vref_level+0.7})
+vcolumn_feed column_feed 0 pwl(0 0 1u {vref_level+0.5})
+xtail1 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail2 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail3 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail4 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail5 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail6 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail7 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail8 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail9 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail10 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail11 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail12 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xfeed1 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed2 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed3 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed4 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed5 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed6 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed7 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed8 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed9 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed10 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed11 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed12 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
 
 .csparam iph_pixel={iph_pixel}
 .csparam iph_calibration={iph_calibration}
-.csparam vref_level={vdd-1.8}
+.csparam vref_level={vref_level}
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
+.csparam settled_from={t0_settled-10n}
+.csparam step_time={t0_settled+3u+0.5n}
+.csparam step_from={t0_settled+2u}
 
-.save v(pd) v(pd_cal) v(dec) v(dec_step) v(clk)
+.save v(clk) v(vbp) v(pd) v(pd_held) v(pd_cal) v(dec) v(dec_held) v(dec_step)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-.tran 1n 10u
+.tran 1n {10u*settled_frame}
 
 .control
 run
 
-meas tran t0 when v(clk)=$&half_logic fall=32 > /dev/null
-meas tran vrst_0 find v(pd) at=t0 > /dev/null
-meas tran vrst_cal find v(pd_cal) at=t0 > /dev/null
-meas tran tcross_cal when v(pd_cal)=$&vref_level fall=1 from=t0 > /dev/null
-meas tran tdec_step when v(dec_step)=$&half_logic rise=1 from=4u > /dev/null
-let td_step = tdec_step - 5.0005u
-meas tran bit0_0 find v(code0) at=9.9u > /dev/null
-meas tran bit1_0 find v(code1) at=9.9u > /dev/null
-meas tran bit2_0 find v(code2) at=9.9u > /dev/null
-meas tran bit3_0 find v(code3) at=9.9u > /dev/null
-meas tran bit4_0 find v(code4) at=9.9u > /dev/null
-meas tran bit5_0 find v(code5) at=9.9u > /dev/null
-meas tran bit6_0 find v(code6) at=9.9u > /dev/null
-meas tran bit7_0 find v(code7) at=9.9u > /dev/null
+* each frame starts at the clock fall that ends its reset
+meas tran t0_first when v(clk)=$&half_logic fall=1 from=1.99u > /dev/null
+meas tran t0_settled when v(clk)=$&half_logic fall=1 from=$&settled_from > /dev/null
+let read_first = t0_first + 7.995u
+let read_settled = t0_settled + 7.995u
 
+* calibration and step delay in the settled frame
+meas tran vrst_cal find v(pd_cal) at=t0_settled > /dev/null
+meas tran tcross_cal when v(pd_cal)=$&vref_level fall=1 from=t0_settled > /dev/null
+meas tran tdec_step when v(dec_step)=$&half_logic rise=1 from=$&step_from > /dev/null
+let td_step = tdec_step - $&step_time
+meas tran vbp_first find v(vbp) at=t0_first > /dev/null
+meas tran vbp_settled find v(vbp) at=t0_settled > /dev/null
 let vref = $&vref_level
 let vdd_logic = $&vdd_digital
-let iph_0 = $&iph_pixel
 let iph_cal = $&iph_calibration
 print vref > conversion.txt
-print vdd_logic t0 td_step iph_0 vrst_0 iph_cal vrst_cal tcross_cal >> conversion.txt
-print bit0_0 bit1_0 bit2_0 bit3_0 bit4_0 bit5_0 bit6_0 bit7_0 >> conversion.txt
+print vdd_logic t0_first t0_settled td_step iph_cal vrst_cal tcross_cal vbp_first vbp_settled >> conversion.txt
+
+* pixel following the rail: counter bits at the end of each window, and decisions for the replay check
+meas tran vrst_following find v(pd) at=t0_settled > /dev/null
+meas tran tdec_following_first when v(dec)=$&half_logic rise=1 from=t0_first > /dev/null
+meas tran tdec_following_settled when v(dec)=$&half_logic rise=1 from=t0_settled > /dev/null
+let iph_following = $&iph_pixel
+print iph_following vrst_following tdec_following_first tdec_following_settled >> conversion.txt
+meas tran bit0_first find v(code0) at=read_first > /dev/null
+meas tran bit1_first find v(code1) at=read_first > /dev/null
+meas tran bit2_first find v(code2) at=read_first > /dev/null
+meas tran bit3_first find v(code3) at=read_first > /dev/null
+meas tran bit4_first find v(code4) at=read_first > /dev/null
+meas tran bit5_first find v(code5) at=read_first > /dev/null
+meas tran bit6_first find v(code6) at=read_first > /dev/null
+meas tran bit7_first find v(code7) at=read_first > /dev/null
+print bit0_first bit1_first bit2_first bit3_first bit4_first bit5_first bit6_first bit7_first >> conversion.txt
+meas tran bit0_settled find v(code0) at=read_settled > /dev/null
+meas tran bit1_settled find v(code1) at=read_settled > /dev/null
+meas tran bit2_settled find v(code2) at=read_settled > /dev/null
+meas tran bit3_settled find v(code3) at=read_settled > /dev/null
+meas tran bit4_settled find v(code4) at=read_settled > /dev/null
+meas tran bit5_settled find v(code5) at=read_settled > /dev/null
+meas tran bit6_settled find v(code6) at=read_settled > /dev/null
+meas tran bit7_settled find v(code7) at=read_settled > /dev/null
+print bit0_settled bit1_settled bit2_settled bit3_settled bit4_settled bit5_settled bit6_settled bit7_settled >> conversion.txt
+
+* held pixel: decisions, and dec at the end of each window, since the replay assumes it stays high
+* once risen; the search runs past the window, and a later decision reads 255
+meas tran vrst_held find v(pd_held) at=t0_settled > /dev/null
+meas tran tdec_held_first when v(dec_held)=$&half_logic rise=1 from=t0_first > /dev/null
+meas tran tdec_held_settled when v(dec_held)=$&half_logic rise=1 from=t0_settled > /dev/null
+meas tran dec_held_first find v(dec_held) at=read_first > /dev/null
+meas tran dec_held_settled find v(dec_held) at=read_settled > /dev/null
+let iph_held = $&iph_pixel
+print iph_held vrst_held tdec_held_first tdec_held_settled dec_held_first dec_held_settled >> conversion.txt
 .endc
 .end

@@ -5,19 +5,20 @@ needle-pixel transfer, five photocurrents spanning codes 16 to 240
 .include ../spice/level_shifter.spice
 .include ../spice/pixel.spice
 .include photodiode.spice
+.include reference.spice
 .include frame.spice
 
-* photocurrents for codes 16, 72, 128, 184 and 240 at every cap corner
-.param swing=1.8
-.param iph_1={26.6n*c_photodiode/110f} iph_2={34.8n*c_photodiode/110f} iph_3={50.3n*c_photodiode/110f}
-.param iph_4={90.6n*c_photodiode/110f} iph_5={455n*c_photodiode/110f} iph_calibration=60n
+* photocurrents for codes 16, 72, 128, 184 and 240 at every cap corner and supply
+.param swing={vdd-vref_level} scale={c_pixel/110f*swing/1.8}
+.param iph_1={26.6n*scale} iph_2={34.8n*scale} iph_3={50.3n*scale}
+.param iph_4={90.6n*scale} iph_5={455n*scale} iph_calibration=60n
 
 vpixel vdda_pixel 0 {vdd}
 vmirror vdda_mirror 0 {vdd}
 vlogic vdd_pixel_logic 0 {vdd_logic}
 vbench vbench 0 {vdd_logic}
 vspare vdda_spare 0 {vdd}
-vref vref 0 {vdd-1.8}
+xreference vref 0 vref_source
 
 iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
@@ -46,11 +47,11 @@ xcal_pixel pd_cal rst_b vref vbp dec_cal vdda_spare vbench 0 pixel
 xcal_diode pd_cal 0 photodiode iph={iph_calibration}
 xcal_load cal_gate dec_cal vbench vbench 0 sg13g2_and2_1
 xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
-xramp1 vref vbp dec_ramp1 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_photodiode*swing/iph_1} slope={iph_1/c_photodiode}
-xramp2 vref vbp dec_ramp2 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_photodiode*swing/iph_2} slope={iph_2/c_photodiode}
-xramp3 vref vbp dec_ramp3 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_photodiode*swing/iph_3} slope={iph_3/c_photodiode}
-xramp4 vref vbp dec_ramp4 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_photodiode*swing/iph_4} slope={iph_4/c_photodiode}
-xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_photodiode*swing/iph_5} slope={iph_5/c_photodiode}
+xramp1 vref vbp dec_ramp1 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_pixel*swing/iph_1} slope={iph_1/c_pixel}
+xramp2 vref vbp dec_ramp2 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_pixel*swing/iph_2} slope={iph_2/c_pixel}
+xramp3 vref vbp dec_ramp3 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_pixel*swing/iph_3} slope={iph_3/c_pixel}
+xramp4 vref vbp dec_ramp4 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_pixel*swing/iph_4} slope={iph_4/c_pixel}
+xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_pixel*swing/iph_5} slope={iph_5/c_pixel}
 
 .csparam current_1={iph_1}
 .csparam current_2={iph_2}
@@ -58,12 +59,12 @@ xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_p
 .csparam current_4={iph_4}
 .csparam current_5={iph_5}
 .csparam iph_calibration={iph_calibration}
-.csparam tcross_1={2u+c_photodiode*swing/iph_1}
-.csparam tcross_2={2u+c_photodiode*swing/iph_2}
-.csparam tcross_3={2u+c_photodiode*swing/iph_3}
-.csparam tcross_4={2u+c_photodiode*swing/iph_4}
-.csparam tcross_5={2u+c_photodiode*swing/iph_5}
-.csparam vref_level={vdd-1.8}
+.csparam tcross_1={2u+c_pixel*swing/iph_1}
+.csparam tcross_2={2u+c_pixel*swing/iph_2}
+.csparam tcross_3={2u+c_pixel*swing/iph_3}
+.csparam tcross_4={2u+c_pixel*swing/iph_4}
+.csparam tcross_5={2u+c_pixel*swing/iph_5}
+.csparam vref_level={vref_level}
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, working concrete cases through it and recomputing its budgets. No simulation was run in the review. The table keeps each fault that was shown, the fix taken and the bench, test or run that now exercises it. A later reading of the plan added cases R1 to R3, each checked here by the shortest simulation named in its row.
+The plan was reviewed before design work by reading it against the specification, working concrete cases through it and recomputing its budgets. No simulation was run in the review. The table keeps each fault that was shown, the fix taken and the bench, test or run that now exercises it. A later reading of the plan added cases R1 to R3, each checked here by the shortest simulation named in its row. Rows 16 to 31 come from a review of the first-cut channel, whose benches were run with changed conditions, and from a reading of the revised plan by hand estimates.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,83 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - Fixed. The reset switch now carries an anti-blooming hv NMOS (drain on vdda, source on pd, gate on vdd_logic), so pd stops near 0.37 V (tt) to 0.53 V (ff_hot) instead of at the substrate clamp. The idle bench subtracts the photocurrent that this device returns through vdda, and the project's own row hv_device_voltage holds the largest voltage across the switch, the anti-blooming device, the input pair and the level shifter to the kit's 3.3 V rating at every corner. The idle run at ff_hot gave 3.07 V (schematic).
      - idle (current_na; max_device_v, judged by hv_device_voltage).
+   * - 16
+     - Every bench let vref follow vdda while the specification's reference is fixed, and the latch's trip followed vdda. With vref at 1.5 V, ff_hot decided 105 ns before the crossing and transfer read 3.92 LSB; the step at ss_cold took 93.8 ns.
+     - blocking
+     - Fixed. Every bench takes vref from one 1.5 V source behind a 1 kohm rsil and 200 fF of line capacitance (benches/reference.spice). The trip is taken from a replica of the preamp's clamped armed level (m30, m31, m7a).
+     - decision and transfer at every corner; the own row decision_after_crossing (crossing bench).
+   * - 17
+     - transfer judges every code with the 10 mV step delay, and the fastest ramp decides much sooner.
+     - serious
+     - The step delay is 57.7 to 66.0 ns at the three corners (decision bench), because the stage slews only the 0.30 to 0.34 V from the clamp to the trip.
+     - transfer_accuracy at every corner.
+   * - 18
+     - The sense transistor conducted only once out was below in, so the decision slewed open loop across the trip gap.
+     - serious
+     - Fixed. m12 pulls in down as soon as n1 rises, its source on vssa through m24, which the re-arm opens.
+     - decision at every corner.
+   * - 19
+     - The node between the re-arm devices m13 and m17 floated, was pumped beyond the rails and kicked the stage at the decision.
+     - serious
+     - Fixed. m17 is gone. m13, behind the limiter m13b, pulls out high while the re-arm is on, so no node of the re-arm path floats.
+     - whole_frame_device_voltage (idle bench), decision.
+   * - 20
+     - Reset could not re-arm a latch that woke decided-looking with rst_b held low.
+     - serious
+     - Fixed. The re-arm pulls out high from any state, which turns the keeper off, the tail on and n1 low.
+     - startup, whose held pixel is in reset through the ramp (first frame 141 against 142 settled at tt).
+   * - 21
+     - The startup bench took C from a calibration pixel that shared the first frame's error.
+     - serious
+     - Fixed. C and V_rst come from frame 5 of the same deck, and vbp is loaded as by 16 pixels. The first frame's error came from vbp left near vdda by the ramp; the bias mirror now pulls vbp down while its diode copy carries less than half its current.
+     - startup at every corner.
+   * - 22
+     - The device-voltage row looked at four devices in a 2 us window.
+     - serious
+     - A figure over every hv MOS of the idle bench and the whole frame (benches/device_voltage.py, with tests) is judged by whole_frame_device_voltage at every corner and whole_frame_device_voltage_split at ff_hot with vdd_logic 1.08 V. The reset edges still lift n1 to 3.648 V at ff_hot after three attempts, so both rows are pending.
+     - idle at every corner and at the split rails.
+   * - 23
+     - The anti-blooming nmos at 3 V or more from drain to source made substrate current in proportion to the photocurrent.
+     - serious
+     - Fixed. Its drain is on vdd_logic, so it holds less than 1.3 V from drain to source.
+     - idle_current, and the own rows idle_current_split and idle_current_slow_high.
+   * - 24
+     - vbp is shared by a column and moved by every decision.
+     - serious
+     - A column bench of 16 pixels on one mirror judges the shift of one pixel's decision time.
+     - column_decision_shift at every corner.
+   * - 25
+     - The current limiters bound steady current only.
+     - minor
+     - The rail peak is judged. The keeper added on n1 shares m16's limit.
+     - crossing_peak_current.
+   * - 26
+     - The mean offset is unjudged and systematic.
+     - minor
+     - Not done yet. The offset bench still runs 30 seeds at tt alone; the mean at every corner stays in the pending list.
+     - offset (tt); decision_after_crossing bounds its sign on the slow ramp.
+   * - 27
+     - A trip taken straight from vref cannot meet both trip rules.
+     - serious
+     - Fixed as in 16. The gap is set by the eighth that m7 carries of m7a's current against m11's current.
+     - decision and crossing at every corner.
+   * - 28
+     - A trip from a lower source leaves n1 short of vdda after the decision.
+     - serious
+     - Fixed. The keeper m25, driven by out, restores n1 to the limit node at vdda. The feed stack and m7's source are cut once decided.
+     - idle_current (1.2 nA at ff_hot).
+   * - 29
+     - The crossing bench's 20 us integration ended before pd reached a fixed vref.
+     - serious
+     - Fixed. The integration runs to 30 us, and the photocurrent follows the capacitance near the crossing (slope 0.0996 to 0.1001 V/us).
+     - crossing_peak_current at ff_hot.
+   * - 30
+     - The startup bench loaded vbp with two pixels.
+     - serious
+     - Fixed as in 21.
+     - startup.
+   * - 31
+     - A code shift cannot resolve 0.5 LSB.
+     - serious
+     - The column row judges the decision-time shift in LSB and prints the code shift.
+     - column_decision_shift.

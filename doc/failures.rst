@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut channel was brought up, with its cause and the fix taken. Figures are from schematic runs of the named bench.
+Each entry is a failure met while the channel was brought up, with its cause and the fix taken. Figures are from schematic runs of the named bench.
 
 Latch and comparator
 --------------------
@@ -56,6 +56,33 @@ Reset switch stress under ordinary light
 
 Transient stop at the dantenna clamp
    Transients at the mid-scale photocurrent in which pd fell through about 78 mV stopped with 'timestep too small' at the internal node of the kit's dantenna (a run at 1 uA passed). The kit's darea model carries a soft-breakdown term that ngspice adds only beyond -3 n Vt, which makes a 37 pA step in the diode current there (seen in a DC sweep of the diode alone). A dpantenna clamp was tried and stopped in the mid-scale run as well. With pd held up by the anti-blooming device the diode no longer came near 78 mV in a frame, and the mid-scale run completed, but the startup run still stopped at 0.6 us, when the rising vdd_logic turned the anti-blooming device on and lifted pd from the clamp through 78 mV. The bench photodiode's clamp is now the n+ to substrate junction of an hv NMOS whose other terminals are all on pd, which holds 60 nA at -0.69 V and 1 uA at -0.77 V (a transient of the photodiode alone).
+
+Fixed reference and the replica trip
+------------------------------------
+
+Trip taken from vdda
+   With vref fixed at 1.5 V the first cut's trip followed vdda while the armed level followed vref, so the gap shrank to 0.39 V at ff_hot (decision 105 ns before the crossing) and grew to 1.19 V at ss_cold (93.8 ns step delay). The preamp's output is now clamped one vsg of m30 above the balance node, and the latch copies that level with m31 (the same device at the same current density, gate on the balance node) and stacks one vsg of m7a on it. m7 is one eighth of m7a, and the trip comes where m7 reaches m11's 200 nA, a fixed ratio above its armed current. The decision bench gives a gap of 0.30 to 0.34 V and a step delay of 57.7 to 66.0 ns at the three corners.
+
+Replica stack too weak for m7
+   With a 50 nA replica, 20 fF on feed and a 100 nA trip current, feed sagged with the stage at the decision and n1 never rose (delay 259 ns at tt, none at ss_cold). A 100 fF cap and 50 nA gave 73 ns but kept 50 nA flowing into feed for about 3 us after each decision. The replica now carries 100 nA on 50 fF, and feed is cut from both m20 and the stack once decided (m26, m21), so it keeps its charge for the next frame and nothing on vdda conducts.
+
+Gate capacitance of a density-matched replica
+   A replica nmos matched to m3 at 50 nA (1 um by 48 um) put about 300 fF on its node, which then charged for microseconds after every decision. The replica follower m31 now takes its gate from the preamp's own balance node, so no nmos copy of m3 is needed.
+
+Supply spike through the keeper
+   A keeper on n1 straight from vdda drew a 35.7 uA peak at the decision (crossing bench, tt). The keeper now shares m16's limit with m9 and m14, and the crossing peak is 2.0 to 3.4 uA.
+
+Transfer codes past the window
+   With the clamp holding the preamp tail, the input pair's gate no longer follows pd, so pd carries about 12 fF more over its swing (the calibration pixel read 122 fF at tt). The darkest transfer pixel then crossed after the window at ss_cold and ff_hot. The transfer photocurrents now scale with c_pixel (c_photodiode plus 12 fF).
+
+Operating point with the column reference
+   The transfer run stopped with 'timestep too small' at node vref at tt once vref came through 1 kohm. The bench reference now carries 200 fF of cap_cmim for the column line.
+
+First frame after power-up
+   The rails' ramp left vbp near vdda, and the mirror's 50 nA into a column's gates brings it down at about 35 mV/us, so neither pixel decided in the first frame (startup bench with vbp loaded as by 16 pixels, code 255 against 142 at tt). The bias mirror now carries a pull-down (m4 to m8) that acts while a copy of its diode carries less than half its current. The first frame read 141 against a settled 142 at tt, 137 against 138 at ss_cold and 147 against 148 at ff_hot.
+
+Rail excursions at the reset edges
+   The whole-frame device-voltage figure found n1 coupled to 3.696 V at the reset's fall and out at 3.667 V at its rise at ff_hot (vdda 3.6 V), against 3.63 V. Three attempts are recorded. (1) m13 narrow and long (0.15 um by 5 um): its channel coupled the rst_b edge into out, 3.81 V. (2) weak bleeders on the m10 and m12 sources, so that they follow n1 down instead of holding 1.8 V: 3.79 to 3.84 V, out dipping to -0.24 V as m18 turned off. (3) two slow inverters with small switches behind long limiters between rst_b and m13, m18 and m24, so the latch sees edges of about 30 ns: 3.648 V at ff_hot (n1 at the re-arm), 3.39 V at tt, 3.13 V at ss_cold. The row stays pending with that figure.
 
 Counter
 -------

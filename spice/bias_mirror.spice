@@ -10,4 +10,21 @@ xm2 vbp iref vssa vssa sg13_hv_nmos w=1u l=4u
 * pmos diode
 * one unit of the preamp tail m6
 xm3 vbp vbp vdda vdda sg13_hv_pmos w=1u l=4u
+
+* Power-up pull-down. The rail's ramp leaves vbp near vdda, and 50 nA into a column's
+* gates needs tens of us to bring it down. While a copy of m3 carries less than half
+* its current, m8 pulls vbp down; it lets go about 25 mV above the settled level.
+* one unit, a copy of m3
+xm4 sense vbp vdda vdda sg13_hv_pmos w=1u l=4u
+* half of m1's current, 25 nA
+xm5 sense iref vssa vssa sg13_hv_nmos w=1u l=8u
+* inverter, minimum
+xm6 boost sense vdda vdda sg13_hv_pmos w=0.3u l=0.45u
+xm7 boost sense vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+* a few uA at full gate drive
+xm8 vbp boost vssa vssa sg13_hv_nmos w=0.3u l=2u
+
+* estimated wire loads
+cw_sense sense vssa 0.5f
+cw_boost boost vssa 0.5f
 .ends bias_mirror

@@ -3,8 +3,8 @@
 .include latch.spice
 
 .subckt comparator inp inn out en_b vbp rst_b vdda vssa
-xpreamp inp inn stage en_b vbp vdda vssa preamp
-xlatch stage rst_b out en_b vdda vssa latch
+xpreamp inp inn stage balance en_b vbp vdda vssa preamp
+xlatch stage balance rst_b out en_b vbp vdda vssa latch
 
 * estimated wire loads
 cw_stage stage vssa 1f

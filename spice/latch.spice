@@ -1,41 +1,80 @@
-* latch: threshold-shifted first inverter, second inverter, sense feedback
-.subckt latch in rst_b out en_b vdda vssa
+* latch: replica-set trip, first inverter, second inverter, sense feedback
+.subckt latch in balance rst_b out en_b vbp vdda vssa
 
-* first inverter supply
-* about 300 kohm, its drop at the trip current holds the trip steady across corners
-xm19 feed vssa vdda vdda sg13_hv_pmos w=0.3u l=8u
-* holds the charge that n1 takes at the decision, which m19 then refills slowly
-xcfeed feed vssa cap_cmim w=7u l=7u
+* trip replica
+* m31 copies the preamp's armed level from its balance node, as m30 clamps it, and m7a
+* stacks one vsg of m7 on top. Armed, m7 carries an eighth of the replica current, and
+* the trip comes where it reaches m11's current, a fixed ratio above.
+* two units of the bias diode, 100 nA
+xm20 source20 vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=2
+* Cut with m21 once decided, so feed keeps its charge for the next frame and nothing on
+* vdda conducts.
+xm26 feed en_b source20 vdda sg13_hv_pmos w=0.3u l=0.45u
+* eight units of m7
+xm7a armed_top armed_top feed feed sg13_hv_pmos w=8u l=0.6u ng=8
+xm21 armed en_b armed_top vdda sg13_hv_pmos w=0.3u l=0.45u
+* one unit of the preamp clamp m30, at its density
+xm31 vssa balance armed armed sg13_hv_pmos w=0.5u l=0.6u
+* holds feed while m7 charges n1 at the decision
+xcfeed feed vssa cap_cmim w=5.8u l=5.8u
 
 * first inverter
-* lowers the trip by one vsg
-xm7a source7 source7 feed feed sg13_hv_pmos w=4u l=0.45u
-* narrow for a small load on in, long enough to keep the latch current low while armed
-xm7 n1 in source7 source7 sg13_hv_pmos w=0.3u l=2u
+* opens m7's source once decided, so the keeper's n1 does not reach feed
+xm23 source7 en_b feed vdda sg13_hv_pmos w=0.3u l=0.45u
+* one unit of m7a
+xm7 n1 in source7 source7 sg13_hv_pmos w=1u l=0.6u
 * minimum, m11 sets the pull-down
 xm8 n1 in source8 vssa sg13_hv_nmos w=0.3u l=0.45u
-* about 1 uA at ff_hot
-xm11 source8 vdda vssa vssa sg13_hv_nmos w=0.15u l=95u
+* two thirds of m3's density, 200 nA: the trip current and the shoot-through limit
+xm11 source8 balance vssa vssa sg13_hv_nmos w=0.3u l=3.6u
+
+* re-arm timing
+* The row driver's 1 ns rst_b edges, passed straight to m13, m18 and m24, kicked out and
+* n1 beyond the rails. Two slow inverters give them edges of about 30 ns instead, which
+* the devices holding those nodes absorb.
+* small switches, so little of the edge reaches reset, each behind a long limiter
+xm40 reset rst_b limit40 vdda sg13_hv_pmos w=0.15u l=0.45u
+xm44 limit40 vssa vdda vdda sg13_hv_pmos w=0.3u l=8u
+xm41 reset rst_b limit41 vssa sg13_hv_nmos w=0.15u l=0.45u
+xm45 limit41 vdda vssa vssa sg13_hv_nmos w=0.3u l=8u
+xcreset reset vssa cap_cmim w=3.6u l=3.6u
+* the same for the second, whose slow input leaves its output edge slow too
+xm42 rearm_b reset limit42 vdda sg13_hv_pmos w=0.15u l=0.45u
+xm46 limit42 vssa vdda vdda sg13_hv_pmos w=0.3u l=8u
+xm43 rearm_b reset limit43 vssa sg13_hv_nmos w=0.15u l=0.45u
+xm47 limit43 vdda vssa vssa sg13_hv_nmos w=0.3u l=8u
 
 * second inverter
 * minimum, m16 sets its current
 xm9 out n1 limit vdda sg13_hv_pmos w=0.3u l=0.45u
 * minimum, out must fall fully for the level shifter
 xm10 out n1 source10 vssa sg13_hv_nmos w=0.3u l=0.45u
-* opens the m12 path while rst_b is low, so the re-arm never fights m10
-xm18 source10 rst_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u
-* shared by m9 and m14, about 0.9 uA at ff_hot
+* opens m10's path while rst_b is low, so the re-arm never fights it
+xm18 source10 rearm_b vssa vssa sg13_hv_nmos w=0.15u l=0.45u
+* Lets source10 follow n1 down during the re-arm. Left floating it held about 1.8 V,
+* which m18 dumped at the reset's end and kicked n1 below vssa.
+* a tenth of m3's density, 30 nA, far below what m13b and the preamp drive
+xm27 source10 balance vssa vssa sg13_hv_nmos w=0.15u l=12u
+* shared by m9, m14 and the keeper, about 0.9 uA at ff_hot
 xm16 limit vssa vdda vdda sg13_hv_pmos w=0.3u l=36u
 
+* keeper
+* restores n1 to vdda once out falls, so m9 is cut fully; on m16's limit, which m9 gives up
+xm25 n1 out limit vdda sg13_hv_pmos w=0.3u l=0.45u
+
 * sense feedback
-* minimum, a small load on n1
-xm12 in n1 out vssa sg13_hv_nmos w=0.3u l=0.45u
+* pulls in down as soon as n1 rises; its own path opens while rst_b is low
+xm12 in n1 source12 vssa sg13_hv_nmos w=0.3u l=0.45u
+xm24 source12 rearm_b vssa vssa sg13_hv_nmos w=0.15u l=0.45u
+* as m27 for source12
+xm28 source12 balance vssa vssa sg13_hv_nmos w=0.15u l=12u
 
 * re-arm
-* about 3 uA, small gate for little rst_b kick on vdda
-xm13 pullup rst_b vdda vdda sg13_hv_pmos w=0.15u l=5u
-* opens once out is high, so the reset stops pulling in above the armed level
-xm17 in out pullup vdda sg13_hv_pmos w=0.3u l=0.45u
+* Pulls out high from any state while rst_b is low. m13b limits the current, so out
+* rises in about 10 ns and en_b ties n1 to feed before the keeper lets go. Its gate is on
+* vssa, so the rst_b edges reach out only through m13's small overlap.
+xm13 rearm rearm_b vdda vdda sg13_hv_pmos w=0.15u l=0.45u
+xm13b out vssa rearm vdda sg13_hv_pmos w=0.3u l=5u
 
 * bias cut
 * minimum, m16 sets its current
@@ -44,11 +83,20 @@ xm14 en_b out limit vdda sg13_hv_pmos w=0.3u l=0.45u
 xm15 en_b out vssa vssa sg13_hv_nmos w=0.3u l=0.45u
 
 * estimated wire loads
+cw_source20 source20 vssa 0.5f
 cw_feed feed vssa 0.5f
+cw_armed_top armed_top vssa 0.5f
+cw_armed armed vssa 0.5f
 cw_source7 source7 vssa 0.5f
 cw_n1 n1 vssa 1f
 cw_source8 source8 vssa 0.5f
 cw_source10 source10 vssa 0.5f
+cw_source12 source12 vssa 0.5f
 cw_limit limit vssa 0.5f
-cw_pullup pullup vssa 0.5f
+cw_rearm rearm vssa 0.5f
+cw_rearm_b rearm_b vssa 0.5f
+cw_limit40 limit40 vssa 0.5f
+cw_limit41 limit41 vssa 0.5f
+cw_limit42 limit42 vssa 0.5f
+cw_limit43 limit43 vssa 0.5f
 .ends latch

@@ -1,5 +1,5 @@
-* preamp: pmos pair, nmos mirror load, switched tail
-.subckt preamp inp inn out en_b vbp vdda vssa
+* preamp: pmos pair, nmos mirror load, switched tail, armed-level clamp
+.subckt preamp inp inn out balance en_b vbp vdda vssa
 
 * tail and power-down
 * 12 units of the bias diode for 600 nA
@@ -9,18 +9,23 @@ xm5 tail en_b source6 vdda sg13_hv_pmos w=0.3u l=0.45u
 
 * input pair
 * 8 um2 a side for offset, near weak inversion
-xm1 drain1 inp tail tail sg13_hv_pmos w=8u l=1u ng=4
+xm1 balance inp tail tail sg13_hv_pmos w=8u l=1u ng=4
 * 8 um2 a side for offset, near weak inversion
 xm2 out inn tail tail sg13_hv_pmos w=8u l=1u ng=4
 
 * mirror load
 * 8 um2 in strong inversion for offset
-xm3 drain1 drain1 vssa vssa sg13_hv_nmos w=1u l=8u
+xm3 balance balance vssa vssa sg13_hv_nmos w=1u l=8u
 * 8 um2 in strong inversion for offset
-xm4 out drain1 vssa vssa sg13_hv_nmos w=1u l=8u
+xm4 out balance vssa vssa sg13_hv_nmos w=1u l=8u
+
+* Armed, out rises one vsg of m30 above balance and stops there, and m3 keeps half the tail.
+* At balance m30 has no gate drive, so it leaves the offset alone.
+* three units of the latch's replica follower m31, for 300 nA at its density
+xm30 balance balance out out sg13_hv_pmos w=1.5u l=0.6u ng=3
 
 * estimated wire loads
 cw_source6 source6 vssa 0.5f
 cw_tail tail vssa 1f
-cw_drain1 drain1 vssa 1f
+cw_balance balance vssa 1f
 .ends preamp

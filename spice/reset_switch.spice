@@ -5,7 +5,9 @@
 xswitch pd rst_b vdda vdda sg13_hv_pmos w=0.6u l=0.4u ng=1
 
 * Under strong light pd stops about one threshold below vdd_logic instead of at the
-* substrate clamp, so the switch never holds vdda plus a diode drop.
+* substrate clamp, so the switch never holds vdda plus a diode drop. The drain is on
+* vdd_logic too, because at 3 V from drain to source the device made substrate current
+* in proportion to the photocurrent, which the analog rail carried.
 * long for pA of leakage while pd is above vref, wide enough for 1 uA of photocurrent
-xbloom vdda vdd_logic pd vssa sg13_hv_nmos w=0.6u l=1u ng=1
+xbloom vdd_logic vdd_logic pd vssa sg13_hv_nmos w=0.6u l=1u ng=1
 .ends reset_switch

@@ -137,3 +137,99 @@ def test_no_file_fails(tmp_path):
     run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conversion.py"), "midscale"],
                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def startup_figures(following=(132, 130), held=(127, 130)):
+    # calibration crosses 4 us after the settled t0, so C is 100 fF and every pixel expects 130
+    figures = {"vref": 1.5, "vdd_logic": 1.2, "t0_first": 2e-6, "t0_settled": 42e-6, "td_step": 62.5e-9,
+               "iph_cal": 45e-9, "vrst_cal": 3.3, "tcross_cal": 46e-6, "vbp_first": 3.2, "vbp_settled": 2.56}
+    for name, codes in (("following", following), ("held", held)):
+        figures[f"iph_{name}"] = 45e-9
+        figures[f"vrst_{name}"] = 3.3
+        for frame, code in zip(("first", "settled"), codes):
+            # 255 stands for a pixel that decides only in the next frame, with dec low at the window's end
+            lsbs = 570.0 if code == 255 else code + 0.2
+            figures[f"tdec_{name}_{frame}"] = figures[f"t0_{frame}"] + lsbs * conversion.LSB
+            figures[f"dec_{name}_{frame}"] = 0.0 if code == 255 else 1.2
+    for frame, code in zip(("first", "settled"), following):
+        for name, volts in bits(code).items():
+            figures[f"{name}_{frame}"] = volts
+    for frame in ("first", "settled"):
+        del figures[f"dec_following_{frame}"]
+    return figures
+
+
+def test_startup_known_answer():
+    out = conversion.report(startup_figures(), "startup")
+    assert out["c_pd_ff"] == pytest.approx(100.0)
+    assert out["expected_code_following"] == pytest.approx(130.0)
+    assert out["expected_code_held"] == pytest.approx(130.0)
+    assert (out["first_code_following"], out["settled_code_following"]) == (132, 130)
+    assert (out["first_code_held"], out["settled_code_held"]) == (127, 130)
+    assert out["code_error_following_lsb"] == pytest.approx(2.0)
+    assert out["code_error_held_lsb"] == pytest.approx(3.0)
+    assert out["code_error_lsb"] == pytest.approx(3.0)
+
+
+def test_startup_worse_pixel_in_both_orders():
+    for following, held, worse in (((127, 130), (132, 130), "following"), ((132, 130), (127, 130), "held")):
+        out = conversion.report(startup_figures(following, held), "startup")
+        assert out["code_error_lsb"] == pytest.approx(3.0)
+        assert out[f"code_error_{worse}_lsb"] == pytest.approx(3.0)
+
+
+def test_startup_no_decision_in_first_window():
+    out = conversion.report(startup_figures(following=(255, 130), held=(255, 131)), "startup")
+    assert out["first_code_following"] == 255 and out["first_code_held"] == 255
+    assert out["settled_code_held"] == 131
+    assert out["code_error_lsb"] == pytest.approx(125.0)
+
+
+def test_startup_calibration_from_settled_frame():
+    # a crossing 250 ns later in the settled frame is 106.25 fF, so 138 codes are expected
+    figures = startup_figures()
+    figures["tcross_cal"] = 46.25e-6
+    assert conversion.report(figures, "startup")["expected_code_held"] == pytest.approx(138.0)
+    # a crossing in the first frame lies before the settled t0
+    figures["tcross_cal"] = 6e-6
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "startup")
+
+
+@pytest.mark.parametrize("name", ["t0_settled", "tcross_cal", "vrst_held", "tdec_held_first",
+                                  "bit3_settled", "dec_held_first", "td_step"])
+def test_startup_missing_figure_fails(name):
+    figures = startup_figures()
+    del figures[name]
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "startup")
+
+
+def test_startup_replay_disagreeing_with_cosimulation_fails():
+    figures = startup_figures()
+    figures["tdec_following_first"] = figures["t0_first"] + 140.2 * conversion.LSB
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "startup")
+
+
+def test_startup_held_dec_falling_fails():
+    figures = startup_figures()
+    figures["dec_held_first"] = 0.05
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "startup")
+
+
+def test_startup_cases_from_files(tmp_path):
+    for name, expected_rc in (("startup_good.txt", 0), ("startup_missing_decision.txt", 1)):
+        folder = tmp_path / name
+        folder.mkdir()
+        with open(os.path.join(CASES, name)) as source:
+            (folder / "conversion.txt").write_text(source.read())
+        run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conversion.py"), "startup"],
+                             env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+        assert run.returncode == expected_rc, (name, run.stdout, run.stderr)
+        if expected_rc == 0:
+            printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+            assert printed["first_code_held"] == "127"
+            assert printed["settled_code_following"] == "130"
+            assert float(printed["code_error_lsb"]) == pytest.approx(3.0)

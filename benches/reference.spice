@@ -1,0 +1,9 @@
+* bench reference: a fixed 1.5 V behind a kit resistor, the column buffer's output impedance
+.param vref_level=1.5
+.subckt vref_source vref vssa
+vsource source vssa {vref_level}
+* 1 kohm rsil
+xresistor source vref vssa rsil w=0.5u l=71u
+* the column line, about 200 fF
+xline vref vssa cap_cmim w=11.5u l=11.5u
+.ends vref_source

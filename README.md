@@ -1,13 +1,13 @@
 # needle-pixel
 
-needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on IHP SG13G2. The photodiode is reset to the analog rail and integrates its photocurrent down toward a reference 1.8 V below that rail. A continuous-time comparator with a self-arming latch detects the crossing, cuts its own bias and stops an 8-bit counter that has counted a 32 MHz clock since the end of reset. The code is the number of counted clock edges, so it falls as light rises. A frame takes 10 us (100 kS/s), of which 8 us is the counting window of 256 edges (1 LSB = 31.25 ns).
+needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on IHP SG13G2. The photodiode is reset to the analog rail and integrates its photocurrent down toward a fixed 1.5 V reference, which does not move with either supply. A continuous-time comparator with a self-arming latch detects the crossing, cuts its own bias and stops an 8-bit counter that has counted a 32 MHz clock since the end of reset. The code is the number of counted clock edges, so it falls as light rises. A frame takes 10 us (100 kS/s), of which 8 us is the counting window of 256 edges (1 LSB = 31.25 ns).
 
 ```
  vdda 3.0 to 3.6 V                                                     vdd_logic 1.08 to 1.32 V
  rst_b (0 to vdda) --+-------------------------------+
                 reset_switch       +------------- comparator ---------------+
  photodiode --- pd ----------------+ inp  preamp  out --> in  latch  out ---+--> level_shifter -- dec --> counter --> code[7:0]
- vref = vdda - 1.8 V --------------+ inn          en_b <-- en_b   rst_b     |                             clk (32 MHz)
+ vref = 1.5 V (fixed) -------------+ inn          en_b <-- en_b   rst_b     |                             clk (32 MHz)
                                    | vbp                                    |                             rst_n
                                    +--+-------------------------------------+
  iref (50 nA) --> bias_mirror --------+ vbp   (reference branch, shared by a column)
@@ -42,15 +42,19 @@ The same run printed a trip gap (armed stage level above the latch's trip) of 0.
 | Block | File | Ports |
 |---|---|---|
 | reset_switch | spice/reset_switch.spice | pd rst_b vdda vdd_logic vssa |
-| preamp | spice/preamp.spice | inp inn out en_b vbp vdda vssa |
-| latch | spice/latch.spice | in rst_b out en_b vdda vssa |
+| preamp | spice/preamp.spice | inp inn out balance en_b vbp vdda vssa |
+| latch | spice/latch.spice | in balance rst_b out en_b vbp vdda vssa |
 | comparator | spice/comparator.spice | inp inn out en_b vbp rst_b vdda vssa |
 | bias_mirror | spice/bias_mirror.spice | iref vbp vdda vssa |
 | level_shifter | spice/level_shifter.spice | in out vdd_logic vssa |
 | pixel | spice/pixel.spice | pd rst_b vref vbp dec vdda vdd_logic vssa |
 | counter | rtl/counter.sv | clk rst_n dec code[7:0] |
 
-The preamp is a PMOS pair (M1 on the photodiode, M2 on vref) with an NMOS mirror load and a 600 nA tail (M6, twelve units of the bias mirror's PMOS diode), switched off by M5 once en_b rises. The latch is the design's technique. Its first inverter (M7, M8) switches below the preamp's armed level because M7a drops its source by one gate-source voltage, and M11 limits its shoot-through current. The second inverter (M9, M10) drives out. The sense transistor M12 connects out back to the latch input as soon as the first inverter's output rises, which closes the positive feedback only while the decision is under way and leaves every node of the decided latch at a rail. The en_b driver then cuts the preamp tail. The reset switch also carries an anti-blooming NMOS whose gate is on vdd_logic, which holds pd about one threshold below that rail under strong light, so the switch never sees vdda plus a diode drop.
+The preamp is a PMOS pair (M1 on the photodiode, M2 on vref) with an NMOS mirror load and a 600 nA tail (M6, twelve units of the bias mirror's PMOS diode), switched off by M5 once en_b rises. While pd is above vref, M30 clamps the preamp's output one source-gate voltage above the mirror's balance node, so the armed level follows the process and never vdda. At balance M30 has no gate drive and leaves the offset alone.
+
+The latch is the design's technique. Its trip comes from a replica of the armed level: M31, a unit of M30 at the same current density with its gate on the same balance node, and M7a, eight units of the first inverter's input device M7, stacked on it and fed with 100 nA from two units of the bias diode. Armed, M7 carries an eighth of the replica current, and the first inverter switches where M7's current reaches that of M11 (200 nA, mirrored from the balance node), a fixed current ratio below the armed level. The stage therefore slews only the 0.30 to 0.34 V between the clamp and the trip. As soon as n1 rises, the sense transistor M12 pulls the latch input down through M24, which is open only while the latch is being re-armed, so the positive feedback acts during the decision. The second inverter (M9, M10) drives out, the keeper M25 restores n1 to vdda once out falls, and the en_b driver cuts the preamp tail. Once decided, M26, M21 and M23 cut the replica stack and M7's source, so the feed node keeps its charge for the next frame and nothing on vdda conducts. M16 limits every pull-up that switches at the decision, and M11 the first inverter's shoot-through. While rst_b is low, M13 and its limiter M13b pull out high from any state, and M18 and M24 open the paths of M10 and M12. The latch sees rst_b through two slow inverters (small switches behind long limiters, about 30 ns edges), so the row driver's fast edges do not kick out and n1 beyond the rails.
+
+The bias mirror sets vbp with a 50 nA reference. At power-up the rails' ramp leaves vbp near vdda, so a copy of its PMOS diode (M4) watches the diode current, and M8 pulls vbp down while that copy carries less than half of it. The reset switch carries an anti-blooming NMOS whose gate and drain are on vdd_logic, which holds pd about one threshold below that rail under strong light, so the switch never sees vdda plus a diode drop and the analog rail carries none of the clamped photocurrent.
 
 The counter is an 8-bit ripple counter of kit flip-flops. The clock reaches it through an AND gate enabled by rst_n and not dec, and a full count holds stage 0 through its D input, so a dark pixel reads 255 and never wraps.
 
@@ -65,7 +69,7 @@ make midscale    # builds the counter netlist and runs a mid-scale conversion at
 make test        # builds and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off, as CI does with `bash .ci/run`.
+`make signoff` runs the whole sign-off, as CI does with `bash .ci/run`. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures.
 
 ## Open items
 
