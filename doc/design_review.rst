@@ -20,8 +20,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 2
      - The armed preamp output sits 1.3 to 1.9 V below vdda while the first inverter's trip follows vdda, so at ff_hot the latch fires early or draws current while armed, and at ss_cold the gap is 0.8 V.
      - blocking
-     - vref is set 1.8 V below vdda so that both levels follow one rail. The trip gap must stay between 0.1 and 0.4 V.
-     - trip_gap_v and armed_ua printed by the decision bench at every corner and by midscale at tt. Case R2 below questions the fix.
+     - Superseded by row 16. vref is a fixed 1.5 V, the preamp's armed level is clamped one vsg above its balance node, and the latch's trip comes from a replica of that level. The gap is 0.30 to 0.34 V.
+     - trip_gap_v and armed_ua printed by the decision bench at every corner and by midscale at tt.
    * - 3
      - The expected code used the 10 mV step delay for every slope, while a fast ramp skips most of it (code 16 at ss_cold reads 1.7 to 3.6 LSB low).
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reading it against the specification
    * - R2
      - The latch works only with a reference that tracks vdda. With a fixed 1.5 V reference at 3.6 V the gap becomes about -0.05 V and code 240 reads about 5.7 LSB low.
      - serious
-     - Still open. The first-cut gap is larger than planned (0.69 V at ff_hot), so a fixed 1.5 V reference does not make the latch fire early. The decision bench run with vref at 1.5 V gave a 0.39 V gap, a 29 ns delay and 1.49 uA armed at ff_hot, and a 1.19 V gap and 93 ns at ss_cold (schematic). The armed current doubles at 3.6 V, so the trip is not yet set from vref. The benches keep vref = vdda - 1.8 V.
-     - The decision bench with a fixed vref, run once outside CI. Listed in signoff/pending.
+     - Fixed as in row 16. Every bench now uses the fixed 1.5 V reference, and the armed current is 0.74 to 0.76 uA at the three corners.
+     - decision and transfer at every corner; decision_after_crossing.
    * - R3
      - Under ordinary light pd reaches the clamp at -0.5 V about 2 us before the next reset, so the reset PMOS holds 4.1 V from gate and source to drain at 3.6 V, beyond the 3.3 V rating.
      - serious

@@ -15,27 +15,31 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in one whole `signoff run signoff/needle_pixel.toml`, from the bench named in the last column. Where a row is judged at three corners, the worst corner is given.
+Every figure below comes from the schematic (no block is drawn yet). The rows of the midscale, transfer, startup, offset, noise and column benches come from one whole `signoff run signoff/needle_pixel.toml`; the decision, idle and crossing rows come from `signoff sim` runs of those benches at the three corners after their frames were changed to start in reset. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| conversion_typical (code error at mid-scale) | at most 2 LSB | 0.14 LSB (code 128) | tt | midscale |
-| transfer_accuracy (code error, 5 codes from 16 to 240) | at most 2 LSB | 1.09 LSB | ss_cold | transfer |
-| transfer_monotonic (smallest code step) | at least 1 LSB | 56 LSB | all | transfer |
-| analog_power (mid-scale) | at most 3 uW | 1.14 uW | tt | midscale |
-| counter_power (mid-scale, Yosys netlist at transistors, not yet the flow's) | at most 1 uW | 1.71 uW, **not met** | tt | midscale |
-| pixel_power (mid-scale) | at most 4 uW | 2.85 uW | tt | midscale |
-| idle_current (decided, photodiode clamped) | at most 20 nA | 8.9 nA | ff_hot | idle |
-| decision_delay (10 mV step) | at most 150 ns | 68.4 ns | ss_cold | decision |
-| decision_delay_stretch (stretch row) | at most 80 ns | 68.4 ns | ss_cold | decision |
-| crossing_peak_current | at most 5 uA | 2.98 uA | ff_hot | crossing |
-| offset_sigma (30 seeds) | at most 6 mV | 2.16 mV | tt | offset |
-| noise_stretch (stretch row, estimate from .noise) | at most 300 uV | 267 uV | tt | noise |
-| startup (first conversion after power-up) | at most 2 LSB | 0.52 LSB | tt | startup |
-| hv_device_voltage (the project's own row, kit rating) | at most 3.3 V | 3.07 V | ff_hot | idle |
+| conversion_typical (code error at mid-scale) | at most 2 LSB | 0.08 LSB | tt | midscale |
+| transfer_accuracy (code error, 5 codes from 16 to 240) | at most 2 LSB | 1.64 LSB | ff_hot | transfer |
+| transfer_monotonic (smallest code step) | at least 1 LSB | 55 LSB | ss_cold | transfer |
+| analog_power (mid-scale) | at most 3 uW | 2.03 uW | tt | midscale |
+| counter_power (mid-scale, Yosys netlist at transistors, not yet the flow's) | at most 1 uW | 1.90 uW, **not met** | tt | midscale |
+| pixel_power (mid-scale) | at most 4 uW | 3.94 uW | tt | midscale |
+| idle_current (decided, photodiode clamped) | at most 20 nA | 1.2 nA | ff_hot | idle |
+| decision_delay (10 mV step) | at most 150 ns | 66.0 ns | ff_hot | decision |
+| decision_delay_stretch (stretch row) | at most 80 ns | 66.0 ns | ff_hot | decision |
+| crossing_peak_current | at most 5 uA | 4.57 uA | ss_cold | crossing |
+| offset_sigma (30 seeds) | at most 6 mV | 1.85 mV | tt | offset |
+| noise_stretch (stretch row, estimate from .noise) | at most 300 uV | 268 uV | tt | noise |
+| startup (first conversion after power-up, two pixels) | at most 2 LSB | 1.30 LSB | ff_hot | startup |
+| decision_after_crossing (own row) | at least 0 ns | 108 ns | ss_cold | crossing |
+| hv_device_voltage (own row, kit rating, strong light) | at most 3.3 V | 3.09 V (3.29 V with vdd_logic 1.08 V) | ff_hot | idle |
+| whole_frame_device_voltage (own row, every hv MOS, whole frame) | at most 3.63 V | 3.657 V, **not met** (3.654 V with vdd_logic 1.08 V) | ff_hot | idle |
+| idle_current_split and idle_current_slow_high (own rows) | at most 20 nA | 1.2 nA and 0.8 nA | ff_hot, ss_cold | idle |
+| column_decision_shift (own row) | at most 0.5 LSB | 0.02 LSB (no code moved) | tt | column |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The same run printed a trip gap (armed stage level above the latch's trip) of 0.84 V at tt, 0.91 V at ss_cold and 0.69 V at ff_hot, and an armed supply current of 0.66, 0.64 and 0.78 uA (decision bench). The plan's gap of 0.1 to 0.4 V is not met yet, and the decision delay meets its row regardless. `signoff/pending` gives the reason for every row that is not met or not built.
+The decision bench prints a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.31 V at tt, 0.30 V at ss_cold and 0.34 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA.
 
 ## Blocks
 
