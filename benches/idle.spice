@@ -32,7 +32,6 @@ xdiode pd 0 photodiode iph={iph}
 xload gate_out dec vbench vbench 0 sg13g2_and2_1
 
 .csparam vdd_analog={vdd}
-.csparam iph={iph}
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
 

@@ -63,7 +63,7 @@ xm16 limit vssa vdda vdda sg13_hv_pmos w=0.3u l=36u
 xm25 n1 out limit vdda sg13_hv_pmos w=0.3u l=0.45u
 
 * sense feedback
-* pulls in down as soon as n1 rises; its own path opens while rst_b is low
+* pulls in down as soon as n1 rises; its own path opens during the re-arm
 xm12 in n1 source12 vssa sg13_hv_nmos w=0.3u l=0.45u
 xm24 source12 rearm_b vssa vssa sg13_hv_nmos w=0.15u l=0.45u
 * as m27 for source12
@@ -72,7 +72,7 @@ xm28 source12 balance vssa vssa sg13_hv_nmos w=0.15u l=12u
 * re-arm
 * Pulls out high from any state while rst_b is low. m13b limits the current, so out
 * rises in about 10 ns and en_b ties n1 to feed before the keeper lets go. Its gate is on
-* vssa, so the rst_b edges reach out only through m13's small overlap.
+* vssa, so the re-arm edges reach out only through m13's small overlap.
 xm13 rearm rearm_b vdda vdda sg13_hv_pmos w=0.15u l=0.45u
 xm13b out vssa rearm vdda sg13_hv_pmos w=0.3u l=5u
 
