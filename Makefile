@@ -1,10 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COUNTER = build/counter
+LAYOUT_CELLS = comparator reset_switch bias_mirror
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PYTHON_EXE ?= python3
 
-.PHONY: build counter midscale test signoff crossings clean
+.PHONY: build counter layout layout-plots rules midscale test signoff crossings clean
 
-build: counter
+build: counter layout
 
 midscale: build
 	signoff sim signoff/needle_pixel.toml midscale --corner tt
@@ -23,6 +26,25 @@ crossings: build
 
 clean:
 	rm -rf build
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r $< -rd output=$@
+
+# the committed pictures of the layouts
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do \
+		$(KLAYOUT) -r layout/snapshot.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done
+
+# the project's own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	for cell in $(LAYOUT_CELLS); do \
+		echo "$$cell:"; \
+		$(PYTHON_EXE) tools/rule_checks.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 counter: $(COUNTER)/counter.spice $(COUNTER)/counter_cosim.vvp $(COUNTER)/counter_replay.vvp
 

@@ -24,7 +24,4 @@ xm7 boost sense vssa vssa sg13_hv_nmos w=0.3u l=0.45u
 * a few uA at full gate drive
 xm8 vbp boost vssa vssa sg13_hv_nmos w=0.3u l=2u
 
-* estimated wire loads
-cw_sense sense vssa 0.5f
-cw_boost boost vssa 0.5f
 .ends bias_mirror

@@ -6,7 +6,4 @@
 xpreamp inp inn stage balance en_b vbp vdda vssa preamp
 xlatch stage balance rst_b out en_b vbp vdda vssa latch
 
-* estimated wire loads
-cw_stage stage vssa 1f
-cw_en_b en_b vssa 0.5f
 .ends comparator

@@ -82,21 +82,4 @@ xm14 en_b out limit vdda sg13_hv_pmos w=0.3u l=0.45u
 * minimum
 xm15 en_b out vssa vssa sg13_hv_nmos w=0.3u l=0.45u
 
-* estimated wire loads
-cw_source20 source20 vssa 0.5f
-cw_feed feed vssa 0.5f
-cw_armed_top armed_top vssa 0.5f
-cw_armed armed vssa 0.5f
-cw_source7 source7 vssa 0.5f
-cw_n1 n1 vssa 1f
-cw_source8 source8 vssa 0.5f
-cw_source10 source10 vssa 0.5f
-cw_source12 source12 vssa 0.5f
-cw_limit limit vssa 0.5f
-cw_rearm rearm vssa 0.5f
-cw_rearm_b rearm_b vssa 0.5f
-cw_limit40 limit40 vssa 0.5f
-cw_limit41 limit41 vssa 0.5f
-cw_limit42 limit42 vssa 0.5f
-cw_limit43 limit43 vssa 0.5f
 .ends latch

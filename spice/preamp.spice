@@ -24,8 +24,4 @@ xm4 out balance vssa vssa sg13_hv_nmos w=1u l=8u
 * three units of the latch's replica follower m31, for 300 nA at its density
 xm30 balance balance out out sg13_hv_pmos w=1.5u l=0.6u ng=3
 
-* estimated wire loads
-cw_source6 source6 vssa 0.5f
-cw_tail tail vssa 1f
-cw_balance balance vssa 1f
 .ends preamp
