@@ -17,7 +17,9 @@ test: build
 	python3 -m pytest -q tests
 
 signoff: build
-	signoff run signoff/needle_pixel.toml
+	for config in signoff/needle_pixel.toml $(LAYOUT_CELLS:%=signoff/%.toml); do \
+		signoff run $$config || exit 1; \
+	done
 
 # slow and hot, fast at the low supply and cold, the opposite passives and split rails,
 # outside CI; doc/crossings.rst records the figures

@@ -3,7 +3,6 @@ needle-pixel idle current with the photodiode clamped
 .include ../spice/comparator.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/level_shifter.spice
-.include ../spice/pixel.spice
 .include photodiode.spice
 .include reference.spice
 
@@ -27,7 +26,13 @@ vrst_b rst_b_source 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {v
 xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u $ 1 kohm, the row driver's source impedance
 
 * pixel and its load
-xpixel pd rst_b vref vbp dec vdda_pixel vdd_shifter 0 pixel
+* the pixel's three blocks, instanced here rather than through pixel so that the
+* comparator's inner nets keep their probe names once it is extracted
+xreset pd rst_b vdda_pixel vdd_shifter 0 reset_switch
+xcomparator pd vref out en_b vbp rst_b vdda_pixel 0 comparator
+xshifter out dec vdd_shifter 0 level_shifter
+cw_pd pd 0 1f
+cw_out out 0 1f
 xdiode pd 0 photodiode iph={iph}
 xload gate_out dec vbench vbench 0 sg13g2_and2_1
 
@@ -35,8 +40,8 @@ xload gate_out dec vbench vbench 0 sg13g2_and2_1
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
 
-.save v(pd) v(rst_b) v(dec) v(xpixel.out) i(vpixel)
-.save v(xpixel.xcomparator.xpreamp.tail) v(xpixel.xcomparator.balance)
+.save v(pd) v(rst_b) v(dec) v(out) i(vpixel)
+.save v(xcomparator.xpreamp.tail) v(xcomparator.balance)
 * every node, for the terminal voltages of each device over the whole frame
 .save all
 .tran 1n 7u
@@ -62,10 +67,10 @@ let current_na = -ipixel * 1e9
 * hv device stress in the clamped window
 let switch_gd = abs(v(rst_b) - v(pd))
 let switch_sd = abs($&vdd_analog - v(pd))
-let input_gs = abs(v(pd) - v(xpixel.xcomparator.xpreamp.tail))
-let input_gd = abs(v(pd) - v(xpixel.xcomparator.balance))
-let shifter_p_gs = abs($&vdd_digital - v(xpixel.out))
-let shifter_n_gs = abs(v(xpixel.out))
+let input_gs = abs(v(pd) - v(xcomparator.xpreamp.tail))
+let input_gd = abs(v(pd) - v(xcomparator.balance))
+let shifter_p_gs = abs($&vdd_digital - v(out))
+let shifter_n_gs = abs(v(out))
 meas tran switch_gd_max max switch_gd from=5u to=7u
 meas tran switch_sd_max max switch_sd from=5u to=7u
 meas tran input_gs_max max input_gs from=5u to=7u

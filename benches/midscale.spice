@@ -25,7 +25,13 @@ xmirror iref vbp vdda_mirror 0 bias_mirror
 
 * converting pixel and counter
 xdrivers clk rst_n rst_b vdda_pixel vbench 0 frame_drivers
-xpixel pd rst_b vref vbp dec vdda_pixel vdd_shifter 0 pixel
+* the pixel's three blocks, instanced here rather than through pixel so that the
+* comparator's inner nets keep their probe names once it is extracted
+xreset pd rst_b vdda_pixel vdd_shifter 0 reset_switch
+xcomparator pd vref out en_b vbp rst_b vdda_pixel 0 comparator
+xshifter out dec vdd_shifter 0 level_shifter
+cw_pd pd 0 1f
+cw_out out 0 1f
 xdiode pd 0 photodiode iph={iph_pixel}
 xcounter clk rst_n dec code0 code1 code2 code3 code4 code5 code6 code7 vdd_counter 0 counter
 
@@ -43,12 +49,11 @@ xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
 .csparam vdd_analog={vdd}
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
-.csparam half_analog={vdd/2}
 
 .save v(pd) v(pd_cal) v(dec) v(dec_step) v(clk) v(vref)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save i(vpixel) i(vmirror) i(vshifter) i(vcounter)
-.save v(xpixel.xcomparator.stage) v(xpixel.out)
+.save v(xcomparator.stage) v(xcomparator.xlatch.n1)
 .tran 1n 20u
 
 .control
@@ -89,10 +94,10 @@ meas tran tarmed when v(pd)=$&armed_pd fall=1 from=t0 > /dev/null
 let tarmed_start = tarmed - 200n
 meas tran iarmed avg i(vpixel) from=$&tarmed_start to=$&tarmed > /dev/null
 let armed_ua = -iarmed * 1e6
-meas tran armed_level find v(xpixel.xcomparator.stage) at=tarmed > /dev/null
-* the trip is taken where the latch output falls through mid-rail
-meas tran ttrip when v(xpixel.out)=$&half_analog fall=1 from=t0 > /dev/null
-meas tran trip_level find v(xpixel.xcomparator.stage) at=ttrip > /dev/null
+meas tran armed_level find v(xcomparator.stage) at=tarmed > /dev/null
+* the trip is taken where n1 has risen 0.3 V, before the sense transistor pulls the stage down
+meas tran ttrip when v(xcomparator.xlatch.n1)=0.3 rise=1 from=t0 > /dev/null
+meas tran trip_level find v(xcomparator.stage) at=ttrip > /dev/null
 let trip_gap_v = armed_level - trip_level
 print armed_ua trip_gap_v
 

@@ -15,7 +15,7 @@ vlogic vdd_logic 0 {vdd_logic}
 * Strong light holds pd at the anti-blooming level until the reset at 2 us, then a
 * mid-scale photocurrent of 20 nA loads the switch while it resets.
 xphotodiode pd 0 photodiode iph=20n
-ilight pd 0 pwl(0 2u {treset} 2u {treset+1n} 0)
+ilight pd 0 pwl(0 1u {treset} 1u {treset+1n} 0)
 
 * the row driver, 1 kohm of source impedance
 vrst rst_source 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)

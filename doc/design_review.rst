@@ -150,13 +150,13 @@ The plan was reviewed before design work by reading it against the specification
    * - 25
      - The current limiters bound steady current only.
      - minor
-     - The rail peak is judged. The keeper added on n1 shares m16's limit.
-     - crossing_peak_current.
+     - The rail peak is judged. The keeper added on n1 shares m16's limit. The peak that remained was displacement current from out's 1 ns edge through the wells on vdda, so m10 is now long and out falls over a few ns.
+     - crossing_peak_current, with the comparator extracted.
    * - 26
      - The mean offset is unjudged and systematic.
      - minor
-     - Not done yet. The offset bench still runs 30 seeds at tt alone; the mean at every corner stays in the pending list.
-     - offset (tt); decision_after_crossing bounds its sign on the slow ramp.
+     - The offset bench also runs without mismatch at every corner, where it gives the systematic part, which the 30 seeds' mean estimates at tt. It reads -7.7, -6.8 and -9.1 mV at tt, ss_cold and ff_hot (schematic). A DC sweep of the preamp alone (tt, schematic) reaches the stage's trip level between 0 and +4 mV of input, so most of that figure is the delay's dependence on slope, which the two-slope extrapolation does not remove. It is printed by a stretch row with the sigma limit as its bound.
+     - offset_systematic (stretch, every corner); offset_sigma (tt); decision_after_crossing bounds its sign on the slow ramp.
    * - 27
      - A trip taken straight from vref cannot meet both trip rules.
      - serious

@@ -57,6 +57,9 @@ Reset switch stress under ordinary light
 Transient stop at the dantenna clamp
    Transients at the mid-scale photocurrent in which pd fell through about 78 mV stopped with 'timestep too small' at the internal node of the kit's dantenna (a run at 1 uA passed). The kit's darea model carries a soft-breakdown term that ngspice adds only beyond -3 n Vt, which makes a 37 pA step in the diode current there (seen in a DC sweep of the diode alone). A dpantenna clamp was tried and stopped in the mid-scale run as well. With pd held up by the anti-blooming device the diode no longer came near 78 mV in a frame, and the mid-scale run completed, but the startup run still stopped at 0.6 us, when the rising vdd_logic turned the anti-blooming device on and lifted pd from the clamp through 78 mV. The bench photodiode's clamp is now the n+ to substrate junction of an hv NMOS whose other terminals are all on pd, which holds 60 nA at -0.69 V and 1 uA at -0.77 V (a transient of the photodiode alone).
 
+Reset switch stress when cold
+   ``make crossings`` found the reset switch holding 3.306 V at ff, 0 C with vdd_logic 1.08 V (idle, schematic) against 3.3 V, because the anti-blooming device's threshold rises when cold and pd sat at 0.29 V under strong light. That device is now 1.2 um wide and carries the photocurrent at a smaller overdrive: 3.26 V there (idle, reset switch and comparator extracted). The case is kept as the own row hv_device_voltage_cold_split.
+
 Fixed reference and the replica trip
 ------------------------------------
 
@@ -82,7 +85,22 @@ First frame after power-up
    The rails' ramp left vbp near vdda, and the mirror's 50 nA into a column's gates brings it down at about 35 mV/us, so neither pixel decided in the first frame (startup bench with vbp loaded as by 16 pixels, code 255 against 142 at tt). The bias mirror now carries a pull-down (m4 to m8) that acts while a copy of its diode carries less than half its current. The first frame read 141 against a settled 142 at tt, 137 against 138 at ss_cold and 147 against 148 at ff_hot.
 
 Rail excursions at the reset edges
-   The whole-frame device-voltage figure found n1 coupled to 3.696 V at the reset's fall and out at 3.667 V at its rise at ff_hot (vdda 3.6 V), against 3.63 V. Three attempts are recorded. (1) m13 narrow and long (0.15 um by 5 um): its channel coupled the rst_b edge into out, 3.81 V. (2) weak bleeders on the m10 and m12 sources, so that they follow n1 down instead of holding 1.8 V: 3.79 to 3.84 V, out dipping to -0.24 V as m18 turned off. (3) two slow inverters with small switches behind long limiters between rst_b and m13, m18 and m24, so the latch sees edges of about 30 ns: 3.648 V at ff_hot (n1 at the re-arm), 3.39 V at tt, 3.13 V at ss_cold. The row stays pending with that figure.
+   The whole-frame device-voltage figure found n1 coupled to 3.696 V at the reset's fall and out at 3.667 V at its rise at ff_hot (vdda 3.6 V), against 3.63 V. Three attempts are recorded. (1) m13 narrow and long (0.15 um by 5 um): its channel coupled the rst_b edge into out, 3.81 V. (2) weak bleeders on the m10 and m12 sources, so that they follow n1 down instead of holding 1.8 V: 3.79 to 3.84 V, out dipping to -0.24 V as m18 turned off. (3) two slow inverters with small switches behind long limiters between rst_b and m13, m18 and m24, so the latch sees edges of about 30 ns: 3.648 V at ff_hot (n1 at the re-arm), 3.39 V at tt, 3.13 V at ss_cold. (4) on the drawn comparator (idle bench, extracted): the second slow inverter still switched rearm_b in about 3 ns at ff_hot, because its gain sharpened the slow edge on reset, and n1 falling at the re-arm kicked the weakly held rearm_b to -0.11 V (3.713 V across m42). The cap moved from reset to rearm_b (crearm, 5 um by 5 um), which gave 3.643 V at ff_hot, 3.645 V with vdd_logic 1.08 V, 3.35 V at tt and 3.05 V at ss_cold. The worst pair is now m45, the limiter of m41, whose drain the 1 ns rst_b edge pulls to -43 mV through m41's gate while its own gate sits on vdda. The row stays pending with that figure.
+
+Drawn comparator
+----------------
+
+Slow decision once wired (208 to 329 ns)
+   The first drawn comparator (38.8 um by 29.7 um) gave a step delay of 228, 208 and 329 ns at tt, ss_cold and ff_hot (comparator bench, extracted) against 53, 51 and 57 ns on the schematic. The stage carried 9.6 fF of wiring and n1 15.3 fF. m7 draws its trip current from feed, which only cfeed (50 fF) held, so over a slow decision feed fell 0.57 V with the stage and m7 gained almost no drive. Runs of that extracted netlist with one change each gave 92 ns with cfeed at 200 fF, 95 ns with the wiring on stage and n1 halved, 99 ns with m11 at half its current, and 58 ns with the first two together (tt). cfeed is now 200 fF, and the cell was redrawn at 38.7 um by 17.8 um with the first latch stage beside the pair's output: stage 6.0 fF, n1 2.7 fF, and 54 to 61 ns at the three corners (comparator bench, extracted).
+
+Dummies on a signal net
+   The mirror's end dummies were tied to balance, and the extraction gave one of them a 9 um2 junction on balance, the area of the substrate tap beside it. Dummies now sit on vssa. The junction moved the step delay by 2 ns only.
+
+Supply spike from the latch output's edge
+   Once the estimated wire loads left the schematic, the crossing peak rose to 5.13 uA at ss_cold (5.77 uA at tt with cfeed at 200 fF). The peak is a displacement current of about 0.3 ns: out fell in about 1 ns and en_b rose as fast, so the wells and gates of the devices on those nets moved charge through vdda in both directions. m10 is now 0.15 um by 2 um, so out falls over a few ns, and the peak is 2.2 to 3.1 uA (crossing bench, schematic) and 2.3 to 2.9 uA with the comparator extracted. A long m18 (l = 6 um) gave 2.3 uA but coupled rearm_b's edge into out, which fell to -0.2 V at the re-arm (3.81 V whole-frame). A long limiter under m18 gave 2.6 uA but left out at -0.17 V, because the weak path could not pull it back.
+
+Probe names under the pixel
+   signoff renames a probe into a drawn block's flat netlist (xcomparator.xlatch.n1 to xcomparator.xlatch_n1) when the block's instance is at the deck's top level, but it left v(xpixel.xcomparator.xpreamp.tail) as written, and the idle run stopped with no such vector. The idle and mid-scale benches now place the pixel's three blocks and its two wire loads themselves.
 
 Counter
 -------
@@ -128,5 +146,8 @@ Timestep too small again at the clock's edges
 Operating point of the transfer deck at ff_hot
    The transfer deck (five pixels, a calibration pixel and six replica comparators) found its operating point at ff_hot only by ngspice's transient fallback, after gmin and source stepping failed. Dropping any one group of instances let gmin stepping converge, and larger iteration limits did not. The pixels' frame now starts in reset (rst_b low for the first 2 us, from 1 us before), which holds pd at vdda and every pixel latch in its reset state, and gmin stepping converges (signoff sim transfer at ff_hot, schematic: 0.62 LSB, 0.67 LSB before). The replicas keep their reset from 1 us to 2 us, for the reason below.
 
+Timestep too small at the decision
+   With the bias mirror extracted, the offset run stopped with 'timestep too small' at node iref in 4 of 90 mismatch runs, and changed latch sizes stopped the decision run at tt (node iref) and the idle run at ss_cold (node vref). The simulator's absolute current tolerance was 1 pA, near the nA currents of the reference branch. An abstol of 1e-14 let those runs complete, but the whole run with the drawn comparator then stopped at node vref in the mid-scale run at tt and the transfer run at ss_cold, and ``make crossings`` in the idle run at ff, 0 C, 3.0 V with vdd_logic 1.08 V. An ideal resistor in place of the reference's rsil let the idle case pass, so the kit resistor's model takes part. With abstol = 1e-13 the decision, idle and transfer cases that had stopped all completed (reltol 5e-5 did as well, more slowly), and abstol = 1e-13 is now set for every configuration.
+
 Reset held low through power-up
-   Still open. With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. The case stays in the pending list (startup-reset-held); it was seen in one run at ff_hot, schematic, and was not run at the other corners.
+   With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. m17 is gone, and m13 behind its limiter m13b now pulls out high whenever rst_b is low, whatever the latch holds. The startup bench carries a pixel with rst_b held low through the ramp beside one whose rst_b follows the rail, and both convert at every corner.

@@ -15,8 +15,9 @@ xm7a armed_top armed_top feed feed sg13_hv_pmos w=8u l=0.6u ng=8
 xm21 armed en_b armed_top vdda sg13_hv_pmos w=0.3u l=0.45u
 * one unit of the preamp clamp m30, at its density
 xm31 vssa balance armed armed sg13_hv_pmos w=0.5u l=0.6u
-* holds feed while m7 charges n1 at the decision
-xcfeed feed vssa cap_cmim w=5.8u l=5.8u
+* About 200 fF. m7 draws its trip current from feed, and with 50 fF feed followed the stage
+* down over a slow decision, so m7 never gained drive (over 200 ns once wired).
+xcfeed feed vssa cap_cmim w=11.6u l=11.6u
 
 * first inverter
 * opens m7's source once decided, so the keeper's n1 does not reach feed
@@ -37,18 +38,22 @@ xm40 reset rst_b limit40 vdda sg13_hv_pmos w=0.15u l=0.45u
 xm44 limit40 vssa vdda vdda sg13_hv_pmos w=0.3u l=8u
 xm41 reset rst_b limit41 vssa sg13_hv_nmos w=0.15u l=0.45u
 xm45 limit41 vdda vssa vssa sg13_hv_nmos w=0.3u l=8u
-xcreset reset vssa cap_cmim w=3.6u l=3.6u
-* the same for the second, whose slow input leaves its output edge slow too
+* the same for the second
 xm42 rearm_b reset limit42 vdda sg13_hv_pmos w=0.15u l=0.45u
 xm46 limit42 vssa vdda vdda sg13_hv_pmos w=0.3u l=8u
 xm43 rearm_b reset limit43 vssa sg13_hv_nmos w=0.15u l=0.45u
 xm47 limit43 vdda vssa vssa sg13_hv_nmos w=0.3u l=8u
+* The slow edge is set here, on the inverters' output. On reset instead, the second inverter's
+* gain left rearm_b falling in 3 ns at ff_hot, and n1 falling at the re-arm then kicked the
+* weakly held rearm_b 0.1 V below vssa.
+xcrearm rearm_b vssa cap_cmim w=5u l=5u
 
 * second inverter
 * minimum, m16 sets its current
 xm9 out n1 limit vdda sg13_hv_pmos w=0.3u l=0.45u
-* minimum, out must fall fully for the level shifter
-xm10 out n1 source10 vssa sg13_hv_nmos w=0.3u l=0.45u
+* Long, so out falls over a few ns. A 1 ns edge on out and en_b moved about 5 uA through
+* vdda for 0.3 ns, by way of the wells and gates of the devices on those nets.
+xm10 out n1 source10 vssa sg13_hv_nmos w=0.15u l=2u
 * opens m10's path while rst_b is low, so the re-arm never fights it
 xm18 source10 rearm_b vssa vssa sg13_hv_nmos w=0.15u l=0.45u
 * Lets source10 follow n1 down during the re-arm. Left floating it held about 1.8 V,

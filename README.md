@@ -56,24 +56,36 @@ The decision bench prints a trip gap (clamped armed level above the level where 
 
 The preamp is a PMOS pair (M1 on the photodiode, M2 on vref) with an NMOS mirror load and a 600 nA tail (M6, twelve units of the bias mirror's PMOS diode), switched off by M5 once en_b rises. While pd is above vref, M30 clamps the preamp's output one source-gate voltage above the mirror's balance node, so the armed level follows the process and never vdda. At balance M30 has no gate drive and leaves the offset alone.
 
-The latch is the design's technique. Its trip comes from a replica of the armed level: M31, a unit of M30 at the same current density with its gate on the same balance node, and M7a, eight units of the first inverter's input device M7, stacked on it and fed with 100 nA from two units of the bias diode. Armed, M7 carries an eighth of the replica current, and the first inverter switches where M7's current reaches that of M11 (200 nA, mirrored from the balance node), a fixed current ratio below the armed level. The stage therefore slews only the 0.30 to 0.34 V between the clamp and the trip. As soon as n1 rises, the sense transistor M12 pulls the latch input down through M24, which is open only while the latch is being re-armed, so the positive feedback acts during the decision. The second inverter (M9, M10) drives out, the keeper M25 restores n1 to vdda once out falls, and the en_b driver cuts the preamp tail. Once decided, M26, M21 and M23 cut the replica stack and M7's source, so the feed node keeps its charge for the next frame and nothing on vdda conducts. M16 limits every pull-up that switches at the decision, and M11 the first inverter's shoot-through. While rst_b is low, M13 and its limiter M13b pull out high from any state, and M18 and M24 open the paths of M10 and M12. The latch sees rst_b through two slow inverters (small switches behind long limiters, about 30 ns edges), so the row driver's fast edges do not kick out and n1 beyond the rails.
+The latch is the design's technique. Its trip comes from a replica of the armed level: M31, a unit of M30 at the same current density with its gate on the same balance node, and M7a, eight units of the first inverter's input device M7, stacked on it and fed with 100 nA from two units of the bias diode. Armed, M7 carries an eighth of the replica current, and the first inverter switches where M7's current reaches that of M11 (200 nA, mirrored from the balance node), a fixed current ratio below the armed level. The stage therefore slews only the 0.23 to 0.24 V between the clamp and the trip. M7 draws its trip current from the feed node, which cfeed (200 fF) holds through the decision. As soon as n1 rises, the sense transistor M12 pulls the latch input down through M24, which is open only while the latch is being re-armed, so the positive feedback acts during the decision. The second inverter (M9, M10) drives out, with M10 long so that out falls over a few ns instead of one (a faster edge moved charge through the wells on vdda), the keeper M25 restores n1 to vdda once out falls, and the en_b driver cuts the preamp tail. Once decided, M26, M21 and M23 cut the replica stack and M7's source, so the feed node keeps its charge for the next frame and nothing on vdda conducts. M16 limits every pull-up that switches at the decision, and M11 the first inverter's shoot-through. While rst_b is low, M13 and its limiter M13b pull out high from any state, and M18 and M24 open the paths of M10 and M12. The latch sees rst_b through two slow inverters (small switches behind long limiters, and crearm on their output rearm_b, about 10 ns edges at ff_hot), so the row driver's fast edges do not kick out and n1 beyond the rails.
 
 The bias mirror sets vbp with a 50 nA reference. At power-up the rails' ramp leaves vbp near vdda, so a copy of its PMOS diode (M4) watches the diode current, and M8 pulls vbp down while that copy carries less than half of it. The reset switch carries an anti-blooming NMOS whose gate and drain are on vdd_logic, which holds pd about one threshold below that rail under strong light, so the switch never sees vdda plus a diode drop and the analog rail carries none of the clamped photocurrent.
 
 The counter is an 8-bit ripple counter of kit flip-flops. The clock reaches it through an AND gate enabled by rst_n and not dec, and a full count holds stage 0 through its D input, so a dark pixel reads 255 and never wraps.
 
+## Layout
+
+The comparator, the reset switch and the bias mirror are drawn by short KLayout scripts (layout/CELL.py) that place the kit's SG13_dev PCells and wire them. `make layout` writes build/layout/CELL.gds. The level shifter and the pixel's top level are not drawn, and the pixel's two wires between blocks keep their estimated loads.
+
+| Cell | Size | Matching | Picture |
+|---|---|---|---|
+| comparator | 38.7 um by 17.8 um | input pair as one ten-gate diffusion, dummy A A B B B B A A dummy; mirror load ABBA in 0.5 um fingers with end dummies on vssa; M30 beside M31, M7 beside the two rows of M7a; the first latch stage beside the pair's output; cfeed and crearm over the devices | doc/layout_comparator.png |
+| reset_switch | 7.6 um by 2.4 um | one row, pd a short Metal1 strap away from rst_b | doc/layout_reset_switch.png |
+| bias_mirror | 15.4 um by 8.9 um | M1/M2 and M3/M4 each mirrored about a shared source with dummies at the ends | doc/layout_bias_mirror.png |
+
+Each drawn cell has a configuration of its own (signoff/comparator.toml, signoff/reset_switch.toml, signoff/bias_mirror.toml) with the channel's three corners and one row on that block alone, and signoff/needle_pixel.toml simulates all three from their extracted netlists (Magic, capacitance only). `make rules` runs the project's own measurement of the kit's LU.b and wide-metal spacing rules (tools/rule_checks.py) on the three layouts, and `make layout-plots` redraws the pictures.
+
 ## Use
 
-The project needs the `signoff` command installed on this machine, ngspice 45, Icarus Verilog, Yosys (with read_slang built in) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the `signoff` command installed on this machine, ngspice 45, Icarus Verilog, Yosys (with read_slang built in), KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make midscale    # builds the counter netlist and runs a mid-scale conversion at the typical corner
+make midscale    # builds the counter netlist and the layouts, and runs a mid-scale conversion at the typical corner
 make test        # builds and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off, as CI does with `bash .ci/run`. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures.
+`make signoff` runs the whole sign-off of every configuration in signoff/, as CI does with `bash .ci/run`. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures.
 
 ## Open items
 
