@@ -18,8 +18,11 @@ xrst_b rst_b_source rst_b vssa rsil w=0.5u l=71u
 .ends frame_drivers
 
 * comparator and level shifter stepped from vref + 100 mV to vref - 10 mV at tstep
+* The replicas start in reset as the pixels do. Started out of it, the operating point found them
+* decided with cfeed empty, and at ss_cold cfeed was still 0.3 V short at 5 us, so the step took
+* 94 ns against 54 ns on the decision bench.
 .subckt step_replica vref vbp dec vdda vdd_logic vbench vssa tstep=5u
-vrst_b rst_b_source vssa pulse({vdd} 0 1u 1n 1n 0.999u 10u)
+vrst_b rst_b_source vssa pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
 xrst_b rst_b_source rst_b vssa rsil w=0.5u l=71u
 vstep step_source vref pwl(0 0.1 {tstep} 0.1 {tstep+1n} -0.01)
 * about 10 kohm, as in the decision bench
@@ -31,7 +34,7 @@ xload gate_out dec vbench vbench vssa sg13g2_and2_1
 
 * comparator and level shifter on a stiff ramp of the conversion's slope, crossing vref at tcross
 .subckt ramp_replica vref vbp dec vdda vdd_logic vbench vssa tcross=5u slope=0.45e6
-vrst_b rst_b_source vssa pulse({vdd} 0 1u 1n 1n 0.999u 10u)
+vrst_b rst_b_source vssa pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
 xrst_b rst_b_source rst_b vssa rsil w=0.5u l=71u
 vramp ramp_source vref pwl(0 0.1 {tcross-0.1/slope} 0.1 {tcross+0.1/slope} -0.1)
 xsource ramp_source inp vssa rsil w=0.5u l=71u

@@ -70,7 +70,12 @@ xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_p
 
 .save v(clk) v(pd_cal) v(dec_step) v(dec_ramp1) v(dec_ramp2) v(dec_ramp3) v(dec_ramp4) v(dec_ramp5)
 .save v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5)
-.tran 1n 10u
+* The step is held to 1 ns and paced by breakpoints every 250 ns, as in the column bench.
+* With the step free, the tt run stopped with a time step too small (trouble with node vref)
+* as pixel 3 decided; with a 5 ns ceiling tt ran through and ss_cold and ff_hot stopped so.
+vpacing pacing 0 pulse(0 1 15.525n 0.2n 0.2n 15.425n 250n)
+rpacing pacing 0 1meg
+.tran 1n 10u 0 1n
 
 .control
 run

@@ -147,7 +147,10 @@ Operating point of the transfer deck at ff_hot
    The transfer deck (five pixels, a calibration pixel and six replica comparators) found its operating point at ff_hot only by ngspice's transient fallback, after gmin and source stepping failed. Dropping any one group of instances let gmin stepping converge, and larger iteration limits did not. The pixels' frame now starts in reset (rst_b low for the first 2 us, from 1 us before), which holds pd at vdda and every pixel latch in its reset state, and gmin stepping converges (signoff sim transfer at ff_hot, schematic: 0.62 LSB, 0.67 LSB before). The replicas keep their reset from 1 us to 2 us, for the reason below.
 
 Timestep too small at the decision
-   With the bias mirror extracted, the offset run stopped with 'timestep too small' at node iref in 4 of 90 mismatch runs, and changed latch sizes stopped the decision run at tt (node iref) and the idle run at ss_cold (node vref). The simulator's absolute current tolerance was 1 pA, near the nA currents of the reference branch. An abstol of 1e-14 let those runs complete, but the whole run with the drawn comparator then stopped at node vref in the mid-scale run at tt and the transfer run at ss_cold, and ``make crossings`` in the idle run at ff, 0 C, 3.0 V with vdd_logic 1.08 V. An ideal resistor in place of the reference's rsil let the idle case pass, so the kit resistor's model takes part. With abstol = 1e-13 the decision, idle, mid-scale and transfer cases that had stopped all completed (reltol 5e-5 did as well, more slowly), and abstol = 1e-13 is now set for every configuration. The next whole run still stopped at vref, in the transfer run at tt. The rsil model has a thermal node that floats while self-heating is off (sw_et = 0), held only by the simulator's 1 Tohm shunt. The reference's rsil now runs with self-heating on, which ties that node through the model's thermal resistance, and the idle case that had stopped then completed. The transfer run at tt still stops at vref at 6.0 us in the whole run (clean clone, extracted comparator), so that failure stays open.
+   With the bias mirror extracted, the offset run stopped with 'timestep too small' at node iref in 4 of 90 mismatch runs, and changed latch sizes stopped the decision run at tt (node iref) and the idle run at ss_cold (node vref). The simulator's absolute current tolerance was 1 pA, near the nA currents of the reference branch. An abstol of 1e-14 let those runs complete, but the whole run with the drawn comparator then stopped at node vref in the mid-scale run at tt and the transfer run at ss_cold, and ``make crossings`` in the idle run at ff, 0 C, 3.0 V with vdd_logic 1.08 V. An ideal resistor in place of the reference's rsil let the idle case pass, so the kit resistor's model takes part. With abstol = 1e-13 the decision, idle, mid-scale and transfer cases that had stopped all completed (reltol 5e-5 did as well, more slowly), and abstol = 1e-13 is now set for every configuration. The next whole run still stopped at vref, in the transfer run at tt. The rsil model has a thermal node that floats while self-heating is off (sw_et = 0), held only by the simulator's 1 Tohm shunt. The reference's rsil now runs with self-heating on, which ties that node through the model's thermal resistance, and the idle case that had stopped then completed. The transfer run at tt still stopped at vref at 6.0 us in the whole run (clean clone, extracted comparator), as pixel 3 decided 4 ns after its ramp replica. The same stop came at the same instant with itl4 at 40 and 100 and with an ideal 200 fF capacitor in place of the column line's cap_cmim, so neither the iteration limit nor the MIM capacitor's 55 mohm series resistor is the cause. The node named is the first unsettled node in ngspice's order, and vref comes early in it, so the stop may lie in any device of the deciding comparator. A 5 ns step ceiling, a 2 ns ceiling, reltol 5e-5 and trapezoidal integration each let the tt run complete, but the 5 ns ceiling then stopped ss_cold and ff_hot at vref. The transfer run now holds the step to 1 ns with breakpoints every 250 ns, as the column bench does, and with the replicas' reset below it completed at all three corners (signoff sim transfer, extracted comparator: 0.88, 0.76 and 0.44 LSB at tt, ss_cold and ff_hot). The cause inside the comparator was not found, so a later change of the deck can stop it again.
 
 Reset held low through power-up
    With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. m17 is gone, and m13 behind its limiter m13b now pulls out high whenever rst_b is low, whatever the latch holds. The startup bench carries a pixel with rst_b held low through the ramp beside one whose rst_b follows the rail, and both convert at every corner.
+
+Replicas that started decided
+   The step and ramp replicas of the conversion benches started with rst_b high, and the operating point found them decided, with en_b high and cfeed empty. Their reset from 1 us to 2 us re-armed them, but m20 charges cfeed on 100 nA less what the trip replica draws, and at ss_cold cfeed stood at 0.65 V at 2 us and 2.03 V at 5 us against 2.26 V in a pixel. The transfer run's step replica then took 94.5 ns at ss_cold against 53.9 ns on the decision bench, ramp replica 5 decided 957 ns after its crossing, and transfer_accuracy read 1.85 LSB there. The replicas now start in reset from 0 to 2 us as the pixels do, and the step took its usual time (transfer at ss_cold 0.76 LSB, ramp error 0.43 LSB). After a real power-up cfeed charges from 0 V in the same way, which the startup bench's first frame includes.

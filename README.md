@@ -15,31 +15,36 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The rows of the midscale, transfer, startup, offset, noise and column benches come from one whole `signoff run signoff/needle_pixel.toml`; the decision, idle and crossing rows come from `signoff sim` runs of those benches at the three corners after their frames were changed to start in reset. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. The figures come from the clean-clone CI run of the drawn core (`bash .ci/run` after the core was drawn), except the transfer, startup and mid-scale rows, which come from `signoff sim` runs of those benches at their corners after the replicas were made to start in reset (the mid-scale figures are from that CI run, since the later `signoff sim` run used a counter netlist still being changed). Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| conversion_typical (code error at mid-scale) | at most 2 LSB | 0.08 LSB | tt | midscale |
-| transfer_accuracy (code error, 5 codes from 16 to 240) | at most 2 LSB | 1.64 LSB | ff_hot | transfer |
+| conversion_typical (code error at mid-scale) | at most 2 LSB | 0.12 LSB | tt | midscale |
+| transfer_accuracy (code error, 5 codes from 16 to 240) | at most 2 LSB | 0.88 LSB | tt | transfer |
 | transfer_monotonic (smallest code step) | at least 1 LSB | 55 LSB | ss_cold | transfer |
-| analog_power (mid-scale) | at most 3 uW | 2.03 uW | tt | midscale |
+| analog_power (mid-scale) | at most 3 uW | 2.08 uW | tt | midscale |
 | counter_power (mid-scale, Yosys netlist at transistors, not yet the flow's) | at most 1 uW | 1.90 uW, **not met** | tt | midscale |
-| pixel_power (mid-scale) | at most 4 uW | 3.94 uW | tt | midscale |
-| idle_current (decided, photodiode clamped) | at most 20 nA | 1.2 nA | ff_hot | idle |
-| decision_delay (10 mV step) | at most 150 ns | 66.0 ns | ff_hot | decision |
-| decision_delay_stretch (stretch row) | at most 80 ns | 66.0 ns | ff_hot | decision |
-| crossing_peak_current | at most 5 uA | 4.57 uA | ss_cold | crossing |
-| offset_sigma (30 seeds) | at most 6 mV | 1.85 mV | tt | offset |
+| pixel_power (mid-scale) | at most 4 uW | 3.99 uW | tt | midscale |
+| idle_current (decided, photodiode clamped) | at most 20 nA | 1.75 nA | ff_hot | idle |
+| decision_delay (10 mV step) | at most 150 ns | 60.5 ns | ff_hot | decision |
+| decision_delay_stretch (stretch row) | at most 80 ns | 60.5 ns | ff_hot | decision |
+| crossing_peak_current | at most 5 uA | 2.90 uA | ss_cold | crossing |
+| offset_sigma (30 seeds) | at most 6 mV | 1.82 mV | tt | offset |
 | noise_stretch (stretch row, estimate from .noise) | at most 300 uV | 268 uV | tt | noise |
-| startup (first conversion after power-up, two pixels) | at most 2 LSB | 1.30 LSB | ff_hot | startup |
-| decision_after_crossing (own row) | at least 0 ns | 108 ns | ss_cold | crossing |
-| hv_device_voltage (own row, kit rating, strong light) | at most 3.3 V | 3.09 V (3.29 V with vdd_logic 1.08 V) | ff_hot | idle |
-| whole_frame_device_voltage (own row, every hv MOS, whole frame) | at most 3.63 V | 3.657 V, **not met** (3.654 V with vdd_logic 1.08 V) | ff_hot | idle |
-| idle_current_split and idle_current_slow_high (own rows) | at most 20 nA | 1.2 nA and 0.8 nA | ff_hot, ss_cold | idle |
-| column_decision_shift (own row) | at most 0.5 LSB | 0.02 LSB (no code moved) | tt | column |
+| startup (first conversion after power-up, two pixels) | at most 2 LSB | 1.53 LSB | ff_hot | startup |
+| decision_after_crossing (own row) | at least 0 ns | 90 ns | ss_cold | crossing |
+| hv_device_voltage (own row, kit rating, strong light) | at most 3.3 V | 3.05 V (3.24 V with vdd_logic 1.08 V, 3.26 V also at 0 C) | ff_hot | idle |
+| hv_device_voltage_slow_high (own row, ss_cold at vdda 3.6 V) | at most 3.3 V | 3.34 V, **not met** | ss_cold | idle |
+| whole_frame_device_voltage (own row, every hv MOS, whole frame) | at most 3.63 V | 3.644 V, **not met** (3.643 V with vdd_logic 1.08 V) | ff_hot | idle |
+| idle_current_split and idle_current_slow_high (own rows) | at most 20 nA | 1.75 nA and 1.26 nA | ff_hot, ss_cold | idle |
+| offset_systematic (own stretch row, no mismatch) | within 6 mV | -5.97 mV | ff_hot | offset |
+| column_decision_shift (own row) | at most 0.5 LSB | 0.036 LSB | tt | column |
+| comparator_delay (signoff/comparator.toml, comparator alone) | at most 70 ns | 60.6 ns | ff_hot | comparator_step |
+| reset_settle (signoff/reset_switch.toml) | at most 500 ns | 9.7 ns | ss_cold | reset_settle |
+| tail_copy (signoff/bias_mirror.toml) | within 10 % | 8.9 % | ff_hot | mirror_copy |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The decision bench prints a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.31 V at tt, 0.30 V at ss_cold and 0.34 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA.
+The drawn cells' configurations ended SIGNOFF PASS in that CI run, with DRC clean and LVS matched. The decision bench prints a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.23 V at tt and ss_cold and 0.24 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA.
 
 ## Blocks
 
