@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. The figures come from the clean-clone CI run of the drawn core (`bash .ci/run` after the core was drawn), except the transfer, startup and mid-scale rows, which come from `signoff sim` runs of those benches at their corners after the replicas were made to start in reset (the mid-scale figures are from that CI run, since the later `signoff sim` run used a counter netlist still being changed). Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one clean-clone CI run (`bash .ci/run`, 1928 s on six cores) of the commit that made the replicas start in reset. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
