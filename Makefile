@@ -48,14 +48,23 @@ rules: layout
 		$(PYTHON_EXE) tools/rule_checks.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
 
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/counter/base
+FLOW_CELLS = $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
+
 counter: $(COUNTER)/counter.spice $(COUNTER)/counter_cosim.vvp $(COUNTER)/counter_replay.vvp
 
-$(COUNTER)/counter_gates.v: rtl/counter.sv scripts/synth_counter.tcl
+# the stock flow starts clean, because its own steps do not follow a change of the constraints
+$(COUNTER)/flow.done: rtl/counter.sv $(wildcard flow/*)
+	rm -rf build/flow
+	flow/run.sh
 	mkdir -p $(COUNTER)
-	yosys -q -l $(COUNTER)/synth.log -c scripts/synth_counter.tcl
+	touch $@
 
-$(COUNTER)/counter.spice: $(COUNTER)/counter_gates.v scripts/verilog_to_spice.py
-	python3 scripts/verilog_to_spice.py $< $@
+$(COUNTER)/counter_gates.v: $(COUNTER)/flow.done scripts/routed_netlists.py
+	python3 scripts/routed_netlists.py verilog $(FLOW_RESULTS)/6_final.v $@
+
+$(COUNTER)/counter.spice: $(COUNTER)/flow.done scripts/routed_netlists.py
+	python3 scripts/routed_netlists.py spice $(FLOW_RESULTS)/6_final.cdl $(FLOW_RESULTS)/6_final.spef $(FLOW_CELLS) $@
 
 # icarus rejects the kit's ifnone edge paths; all their delays are zero, so they are dropped
 $(COUNTER)/sg13g2_stdcell_icarus.v: $(KIT_VERILOG)/sg13g2_stdcell.v
@@ -67,3 +76,19 @@ $(COUNTER)/counter_cosim.vvp: $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdce
 
 $(COUNTER)/counter_replay.vvp: benches/counter_replay.sv benches/counter_bank.sv $(COUNTER)/counter_gates.v $(COUNTER)/sg13g2_stdcell_icarus.v $(KIT_VERILOG)/sg13g2_udp.v
 	iverilog -g2012 -s counter_replay -o $@ $^
+
+# the model's committed typical parameters, from the block runs at tt through signoff sim
+.PHONY: model-params
+model-params: layout
+	python3 benches/model.py --write-params model/needle_pixel_params.svh
+
+# the datasheet's table and plots, from the run folders of a whole `make signoff`
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet_table.py doc/datasheet_rows.rst \
+		signoff/needle_pixel.toml=build/signoff/needle_pixel/spec \
+		signoff/comparator.toml=build/signoff/comparator/spec \
+		signoff/reset_switch.toml=build/signoff/reset_switch/spec \
+		signoff/bias_mirror.toml=build/signoff/bias_mirror/spec
+	python3 -m pip show matplotlib >/dev/null 2>&1 || python3 -m pip install -q matplotlib==3.9.2
+	python3 scripts/datasheet_plots.py build/signoff/needle_pixel/spec doc

@@ -7,6 +7,7 @@ comparator alone: delay after a 10 mV overdrive step
 .csparam tstep={tstep}
 .csparam tmid={tstep+0.5n}
 .csparam half={vdd/2}
+.csparam tarmed={tstep-10n}
 
 * supplies
 vanalog vdda 0 {vdd}
@@ -28,7 +29,7 @@ xrinp inp_source inp 0 rppd w=0.5u l=19u
 xcomparator inp inn out en_b vbp rst_b vdda 0 comparator
 cload out 0 2f
 
-.save v(out) i(vanalog)
+.save v(out) v(xcomparator.stage) v(xcomparator.xlatch.n1) i(vanalog)
 .tran 1n 6u
 
 .control
@@ -36,5 +37,12 @@ run
 meas tran tout when v(out)=$&half fall=1 td=$&tstep > /dev/null
 let comparator_delay_ns = (tout - $&tmid) * 1e9
 echo "comparator_delay_ns = $&comparator_delay_ns"
+
+* the trip is taken where n1 has risen 0.3 V, before the sense transistor pulls the stage down
+meas tran armed find v(xcomparator.stage) at=$&tarmed > /dev/null
+meas tran ttrip when v(xcomparator.xlatch.n1)=0.3 rise=1 td=$&tstep > /dev/null
+meas tran trip find v(xcomparator.stage) at=ttrip > /dev/null
+let trip_gap_v = armed - trip
+echo "trip_gap_v = $&trip_gap_v"
 .endc
 .end

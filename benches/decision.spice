@@ -8,7 +8,6 @@ decision delay after a 10 mV overdrive step
 .param tstep=4u
 .csparam tstep={tstep}
 .csparam tmid={tstep+0.5n}
-.csparam tarmed={tstep-10n}
 .csparam half={vdd/2}
 .csparam half_logic={vdd_logic/2}
 
@@ -36,7 +35,7 @@ xcomparator inp inn out en_b vbp rst_b vdda 0 comparator
 xshifter out dec vdd_logic 0 level_shifter
 xgate gated dec vdd_logic vdd_logic 0 sg13g2_and2_1
 
-.save v(dec) v(out) v(xcomparator.stage) v(xcomparator.xlatch.n1) i(vanalog)
+.save v(dec) v(out) i(vanalog)
 .tran 1n 8u
 
 .control
@@ -45,12 +44,6 @@ run
 * delay from the step's midpoint to dec at half the logic rail
 meas tran tdec when v(dec)=$&half_logic rise=1 td=$&tstep > /dev/null
 let delay_ns = (tdec - $&tmid) * 1e9
-
-* the trip is taken where n1 has risen 0.3 V, before the sense transistor pulls the stage down
-meas tran armed find v(xcomparator.stage) at=$&tarmed > /dev/null
-meas tran ttrip when v(xcomparator.xlatch.n1)=0.3 rise=1 td=$&tstep > /dev/null
-meas tran trip find v(xcomparator.stage) at=ttrip > /dev/null
-let trip_gap_v = armed - trip
 
 * supply current over the last microsecond before the step, and from 2 us to 3 us after the decision
 meas tran iarmed avg i(vanalog) from=2.9u to=3.9u > /dev/null
@@ -61,7 +54,6 @@ let armed_ua = -iarmed * 1e6
 let decided_na = -idecided * 1e9
 
 echo "delay_ns = $&delay_ns"
-echo "trip_gap_v = $&trip_gap_v"
 echo "armed_ua = $&armed_ua"
 echo "decided_na = $&decided_na"
 .endc

@@ -108,5 +108,8 @@ let iph_cal = $&iph_calibration
 print vref > conversion.txt
 print vdd_logic t0 td_step iph_0 vrst_0 iph_cal vrst_cal tcross_cal >> conversion.txt
 print bit0_0 bit1_0 bit2_0 bit3_0 bit4_0 bit5_0 bit6_0 bit7_0 >> conversion.txt
+
+* supply currents over both frames, for the datasheet's plot
+wrdata supply_current.txt i(vpixel) i(vmirror) i(vcounter)
 .endc
 .end

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading it against the specification
      - The armed preamp output sits 1.3 to 1.9 V below vdda while the first inverter's trip follows vdda, so at ff_hot the latch fires early or draws current while armed, and at ss_cold the gap is 0.8 V.
      - blocking
      - Superseded by row 16. vref is a fixed 1.5 V, the preamp's armed level is clamped one vsg above its balance node, and the latch's trip comes from a replica of that level. The gap is 0.30 to 0.34 V.
-     - trip_gap_v and armed_ua printed by the decision bench at every corner and by midscale at tt.
+     - trip_gap_v printed by the comparator's step bench (signoff/comparator.toml) and armed_ua by the decision bench, at every corner, and both by midscale at tt.
    * - 3
      - The expected code used the 10 mV step delay for every slope, while a fast ramp skips most of it (code 16 at ss_cold reads 1.7 to 3.6 LSB low).
      - serious

@@ -134,6 +134,9 @@ Attempt 1
 Attempt 2
    The enable kept as its own net, so clk passes one AND2 and the gate holds still after dec (2.3 nW held). Frame power 1.71 uW at tt in the same run, and 1.85 uW in the midscale bench (two frames at code 139, schematic). The kit flip-flop costs about 134 fJ a count, about two flop clock cycles for each count of a ripple counter.
 
+Attempt 3
+   The counter now comes from the kit's stock flow with its routed wiring extracted (about 52 fF over 25 nets), which raised the mid-scale figure to 1.986 uW and the pixel to 4.085 uW (signoff sim midscale, tt, code 142). Runs of the counter alone put the saturation gate and its inputs at about 8 fJ a count and the wiring at about 9 fJ a count. Stage 1 is now clocked by stage 0's next state, the output of the saturation gate, so stage 0 needs no inverted output and takes the kit's Q-only flip-flop (sg13g2_dfrbpq_1), which the flow swaps in after synthesis. The counter drew 1.900 uW and the pixel 3.9995 uW in the same bench, so pixel_power is met by 0.5 nW only. Denser floorplans moved the wiring's estimated share between 6.6 and 10.5 fJ a count without a trend, and none was kept. These three attempts leave the row out of reach with the kit's flip-flops.
+
 Simulation
 ----------
 
@@ -154,3 +157,6 @@ Reset held low through power-up
 
 Replicas that started decided
    The step and ramp replicas of the conversion benches started with rst_b high, and the operating point found them decided, with en_b high and cfeed empty. Their reset from 1 us to 2 us re-armed them, but m20 charges cfeed on 100 nA less what the trip replica draws, and at ss_cold cfeed stood at 0.65 V at 2 us and 2.03 V at 5 us against 2.26 V in a pixel. The transfer run's step replica then took 94.5 ns at ss_cold against 53.9 ns on the decision bench, ramp replica 5 decided 957 ns after its crossing, and transfer_accuracy read 1.85 LSB there. The replicas now start in reset from 0 to 2 us as the pixels do, and the step took its usual time (transfer at ss_cold 0.76 LSB, ramp error 0.43 LSB). After a real power-up cfeed charges from 0 V in the same way, which the startup bench's first frame includes.
+
+Timestep too small in the coincidence run
+   The coincidence deck (nine counters at transistors, dec swept across one clock edge) stopped at the second clock edge with 'timestep too small' (vbench#branch) when its step was held to 10 ps. With ceilings of 5 ps, 20 ps, 50 ps and 0.2 ns it ran through, and the deck now uses 0.2 ns. The sweep first ran from -100 ps to +100 ps about the edge, but at ss_cold only its last point came after the count changed, so it now runs from -75 ps to +125 ps in 25 ps steps.

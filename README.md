@@ -42,9 +42,12 @@ The comparator, the reset switch and the bias mirror are simulated from their ex
 | comparator_delay (signoff/comparator.toml, comparator alone) | at most 70 ns | 60.6 ns | ff_hot | comparator_step |
 | reset_settle (signoff/reset_switch.toml) | at most 500 ns | 9.7 ns | ss_cold | reset_settle |
 | tail_copy (signoff/bias_mirror.toml) | within 10 % | 8.9 % | ff_hot | mirror_copy |
-| model_agreement, logic and flow rows | | not built yet | | |
+| model_agreement (model codes against the transistor channel) | at most 1 LSB | 0 LSB | every corner | model (`signoff sim`) |
+| logic_failures, logic_checks, logic_reset | 0, at least 256, 0 | 0, 291, 0 | tt | logic (`signoff sim`) |
+| coincidence_lost_counts (own row, dec across a clock edge) | at most 1 | 0 | every corner | coincidence (`signoff sim`) |
+| flow rows (setup and hold slack, violations, derate) | | see doc/datasheet.rst | | flow |
 
-The drawn cells' configurations ended SIGNOFF PASS in that CI run, with DRC clean and LVS matched. The decision bench prints a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.23 V at tt and ss_cold and 0.24 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA.
+The drawn cells' configurations ended SIGNOFF PASS in that CI run, with DRC clean and LVS matched. In that run the decision bench printed a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.23 V at tt and ss_cold and 0.24 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA. The trip gap is now printed by the comparator's own step bench (signoff/comparator.toml), because the decision bench also runs under the planted tail fault, whose layout leaves the comparator's inner nets without names to probe.
 
 ## Blocks
 
@@ -67,6 +70,10 @@ The bias mirror sets vbp with a 50 nA reference. At power-up the rails' ramp lea
 
 The counter is an 8-bit ripple counter of kit flip-flops. The clock reaches it through an AND gate enabled by rst_n and not dec, and a full count holds stage 0 through its D input, so a dark pixel reads 255 and never wraps.
 
+## Model, testbench and flow
+
+model/needle_pixel.sv is a real-number model of one channel that instances the counter's RTL. The model bench (benches/model.py) measures the comparator's delay at seven input slopes from 0.1 to 8 V/us, its offset, the pixel's capacitance and reset level and the supply currents from block runs on the extracted cells at each corner, runs the model in Icarus at the transfer bench's five photocurrents, runs a five-pixel transistor transfer at the same corner and prints the worst code difference. model/needle_pixel_params.svh holds the typical parameters, written by `make model-params`, for the logic testbench (tests/logic/logic_tb.sv), which checks every code from 0 to 255, dark frames, decisions on clock edges and reset in mid-count, and for the reset test (tests/logic/reset_tb.sv) on the RTL and the gate netlist. The coincidence bench sweeps dec across a clock edge on the counter at transistors. flow/ takes the counter through the kit's stock OpenROAD flow, and its routed netlist is the one that every bench simulates.
+
 ## Layout
 
 The comparator, the reset switch and the bias mirror are drawn by short KLayout scripts (layout/CELL.py) that place the kit's SG13_dev PCells and wire them. `make layout` writes build/layout/CELL.gds. The level shifter and the pixel's top level are not drawn, and the pixel's two wires between blocks keep their estimated loads.
@@ -81,7 +88,7 @@ Each drawn cell has a configuration of its own (signoff/comparator.toml, signoff
 
 ## Use
 
-The project needs the `signoff` command installed on this machine, ngspice 45, Icarus Verilog, Yosys (with read_slang built in), KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the `signoff` command installed on this machine, ngspice 45, Icarus Verilog, Yosys (with read_slang built in), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need matplotlib, which `make datasheet` installs. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -90,7 +97,7 @@ make midscale    # builds the counter netlist and the layouts, and runs a mid-sc
 make test        # builds and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of every configuration in signoff/, as CI does with `bash .ci/run`. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures.
+`make signoff` runs the whole sign-off of every configuration in signoff/, as CI does with `bash .ci/run`, and `make datasheet` then rewrites the datasheet's table and plots (doc/datasheet.rst) from its run folders. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures.
 
 ## Open items
 
