@@ -141,7 +141,7 @@ The code is (t_int + t_d) / 31.25 ns, with t_int = C (V_rst - vref) / I_ph and t
 Results
 -------
 
-Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from the run named under the table. A row marked "not met" stands in signoff/pending with its reason.
+Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one clean-clone CI run (`bash .ci/run`, 2314 s on eight cores) of the commit that added the model, the counter's testbench and its flow, and `make datasheet` wrote the table and the plots from that run's folders. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 
@@ -156,11 +156,11 @@ The transfer bench's five codes at each corner (points) against the code compute
 
 .. image:: plot_delay_slope.png
 
-The comparator's decision delay after pd crosses vref plus its offset, against the input slope, from the model bench's block runs on the extracted comparator. These are the model's delay tables.
+The comparator's decision delay after its input crosses vref plus its offset, against the input slope, from the model bench's block runs on the extracted comparator at each corner. These are the model's delay tables. The offset is extrapolated from the 0.1 V/us and 0.5 V/us ramps on the assumption that the delay is the same at both, so those two points are equal by construction. The delay moves by 5 to 10 ns from one slope to the next without a trend, and the model bench found that a stiff ramp's delay also moves by 5 to 7 ns with its starting level and the frames before it.
 
 .. image:: plot_supply_current.png
 
-The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog current is the armed comparator's until the decision near the middle of the frame, then the reference branch alone until the reset.
+The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog rail carries the photodiode's recharge at the reset (1 us), then the armed comparator (0.66 uA before the crossing) until the decision at about 6.4 us, then the reference branch and the decided comparator. The counter's rail shows the clock gate's input switching through the whole frame, and the flip-flops' switching while the counter counts from 2 us to the decision.
 
 Layout
 ------

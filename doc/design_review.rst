@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - A plain AND clock gate enabled by a full flag fails the gated-clock hold check by about 15 ns at both Liberty corners, and an asynchronous dec can cut a runt clock pulse.
      - blocking
      - The gate is enabled by rst_n and not dec. Saturation holds stage 0 through its D input instead of gating the clock.
-     - The counter's Icarus test (saturation at 255, stop on dec, clear on rst_n) on RTL and gate netlist. The flow's hold slack, the dec coincidence run and the dark frame of the logic testbench are not built yet (pending).
+     - The counter's Icarus test (saturation at 255, stop on dec, clear on rst_n) on RTL and gate netlist. The flow's hold slack (flow_hold_slack, 0.13 ns at the fast corner), the coincidence run (no count lost at any corner) and the dark frames of the logic testbench (read 255, never wrap).
    * - 2
      - The armed preamp output sits 1.3 to 1.9 V below vdda while the first inverter's trip follows vdda, so at ff_hot the latch fires early or draws current while armed, and at ss_cold the gap is 0.8 V.
      - blocking
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading it against the specification
      - No planted fault showed a model figure moving.
      - serious
      - A second fault entry for the single-finger tail whose own test checks the model's tt delay.
-     - Not covered yet: the model and that fault are not built (pending).
+     - The fault entry tail_one_finger_model_delay runs tests/model_delay.py, which failed under the patch (the comparator decided before its input crossed vref) and passes without it.
    * - 8
      - The idle bench could not decide with the light off, and skipped the clamped photodiode where the reset switch sees vdda plus the clamp voltage.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading it against the specification
      - Codes 0 and 1 cannot occur, since a decision needs t_d after t0, so a testbench around the model cannot reach every code.
      - serious
      - Directed frames that drive dec for the low codes. The datasheet states the bright-end floor.
-     - Not covered yet: the logic testbench is not built (pending).
+     - logic (directed frames for codes 0 and 1; every code from 0 to 255 reached, bright-end floor printed as code 1 at tt) and the datasheet's frame timing section.
    * - 10
      - With the comparator drawn as two cells, the wire between preamp and latch is in no extraction and no LVS.
      - serious

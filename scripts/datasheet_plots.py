@@ -88,7 +88,7 @@ def delay_slope(spec, output):
     axes.set_xscale("log")
     axes.set_xlabel("input slope (V/us)")
     axes.set_ylabel("decision delay (ns)")
-    axes.set_title("Decision delay against input slope (model bench, extracted comparator)")
+    axes.set_title("Decision delay against input slope (model bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

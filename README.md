@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one clean-clone CI run (`bash .ci/run`, 1928 s on six cores) of the commit that made the replicas start in reset. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one clean-clone CI run (`bash .ci/run`, 2314 s on eight cores) of the commit that added the model, the counter's testbench and its flow. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -23,8 +23,8 @@ The comparator, the reset switch and the bias mirror are simulated from their ex
 | transfer_accuracy (code error, 5 codes from 16 to 240) | at most 2 LSB | 0.88 LSB | tt | transfer |
 | transfer_monotonic (smallest code step) | at least 1 LSB | 55 LSB | ss_cold | transfer |
 | analog_power (mid-scale) | at most 3 uW | 2.08 uW | tt | midscale |
-| counter_power (mid-scale, Yosys netlist at transistors, not yet the flow's) | at most 1 uW | 1.90 uW, **not met** | tt | midscale |
-| pixel_power (mid-scale) | at most 4 uW | 3.99 uW | tt | midscale |
+| counter_power (mid-scale, the flow's routed netlist at transistors) | at most 1 uW | 1.90 uW, **not met** (three attempts) | tt | midscale |
+| pixel_power (mid-scale) | at most 4 uW | 3.9995 uW | tt | midscale |
 | idle_current (decided, photodiode clamped) | at most 20 nA | 1.75 nA | ff_hot | idle |
 | decision_delay (10 mV step) | at most 150 ns | 60.5 ns | ff_hot | decision |
 | decision_delay_stretch (stretch row) | at most 80 ns | 60.5 ns | ff_hot | decision |
@@ -42,12 +42,13 @@ The comparator, the reset switch and the bias mirror are simulated from their ex
 | comparator_delay (signoff/comparator.toml, comparator alone) | at most 70 ns | 60.6 ns | ff_hot | comparator_step |
 | reset_settle (signoff/reset_switch.toml) | at most 500 ns | 9.7 ns | ss_cold | reset_settle |
 | tail_copy (signoff/bias_mirror.toml) | within 10 % | 8.9 % | ff_hot | mirror_copy |
-| model_agreement (model codes against the transistor channel) | at most 1 LSB | 0 LSB | every corner | model (`signoff sim`) |
-| logic_failures, logic_checks, logic_reset | 0, at least 256, 0 | 0, 291, 0 | tt | logic (`signoff sim`) |
-| coincidence_lost_counts (own row, dec across a clock edge) | at most 1 | 0 | every corner | coincidence (`signoff sim`) |
-| flow rows (setup and hold slack, violations, derate) | | see doc/datasheet.rst | | flow |
+| model_agreement (model codes against the transistor channel) | at most 1 LSB | 0 LSB | every corner | model |
+| logic_failures, logic_checks, logic_reset | 0, at least 256, 0 | 0, 291, 0 | tt | logic |
+| coincidence_lost_counts (own row, dec across a clock edge) | at most 1 | 0 | every corner | coincidence |
+| flow_setup_slack and flow_hold_slack (slow and fast Liberty, 5 % derate) | at least 0 ns | 7.58 ns and 0.13 ns | worst of both | flow |
+| flow_violations and flow_derate | 0, at least 5 % | 0, 5 % | | flow |
 
-The drawn cells' configurations ended SIGNOFF PASS in that CI run, with DRC clean and LVS matched. In that run the decision bench printed a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.23 V at tt and ss_cold and 0.24 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA. The trip gap is now printed by the comparator's own step bench (signoff/comparator.toml), because the decision bench also runs under the planted tail fault, whose layout leaves the comparator's inner nets without names to probe.
+The drawn cells' configurations ended SIGNOFF PASS in that CI run, with DRC clean and LVS matched, and all five planted faults were caught. In the run before it the decision bench printed a trip gap (clamped armed level above the level where n1 has risen 0.3 V) of 0.23 V at tt and ss_cold and 0.24 V at ff_hot, and an armed supply current of 0.75, 0.74 and 0.76 uA. The trip gap is now printed by the comparator's own step bench (signoff/comparator.toml), because the decision bench also runs under the planted tail fault, whose layout leaves the comparator's inner nets without names to probe.
 
 ## Blocks
 
