@@ -128,8 +128,8 @@ xload16 gate16 dec16 vbench vbench 0 sg13g2_and2_1
 .save v(dec8) v(dec9) v(dec10) v(dec11) v(dec12) v(dec13) v(dec14) v(dec15) v(dec16)
 
 * The step is held to 1 ns and paced by breakpoints every 250 ns, because with either one
-* relaxed the reference's rsil stopped the run with a time step too small at a neighbour's
-* decision (trouble with node vref).
+* relaxed the run stopped with a time step too small at a neighbour's decision (trouble with
+* node vref, the first unsettled node in ngspice's order, so not necessarily the cause).
 vpacing pacing 0 pulse(0 1 15.525n 0.2n 0.2n 15.425n 250n)
 rpacing pacing 0 1meg
 .tran 1n 27u 0 1n
