@@ -8,7 +8,9 @@ needle-pixel mid-scale conversion, counter at transistors
 .include reference.spice
 .include frame.spice
 
-.param iph_pixel=50.3n iph_calibration=60n
+* code 128 at every cap corner and supply, as the transfer bench's third pixel
+.param swing={vdd-vref_level}
+.param iph_pixel={50.3n*c_pixel/110f*swing/1.8} iph_calibration=60n
 
 * supplies, each measured apart
 vpixel vdda_pixel 0 {vdd}

@@ -3,7 +3,7 @@
 * the 110 fF on pd with its mim part at the corner, for photocurrents that keep their codes
 .param c_photodiode={100f*cap_carea/1.5e-15 + 10f}
 * pd over the whole swing, as the calibration pixel reads it at every corner
-.param c_pixel={c_photodiode + 12f}
+.param c_pixel={c_photodiode + 14f}
 .subckt photodiode pd vssa iph=10n
 
 * 100 fF at 1.5 fF/um2 plus edge

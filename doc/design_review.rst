@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 8
      - The idle bench could not decide with the light off, and skipped the clamped photodiode where the reset switch sees vdda plus the clamp voltage.
      - serious
-     - Strong light stays on, the current is averaged with pd clamped, and the largest hv device voltage is printed.
-     - idle (current_na, max_device_v).
+     - Strong light stays on, the current is averaged with pd clamped, and the largest hv device voltage is printed. An anti-blooming nmos from vdd_logic holds pd up, short and wide so that it still holds pd at 0.33 V when slow and cold.
+     - idle (current_na, max_device_v), with the own rows hv_device_voltage at every corner, hv_device_voltage_split, hv_device_voltage_cold_split and hv_device_voltage_slow_high.
    * - 9
      - Codes 0 and 1 cannot occur, since a decision needs t_d after t0, so a testbench around the model cannot reach every code.
      - serious

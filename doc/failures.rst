@@ -60,6 +60,15 @@ Transient stop at the dantenna clamp
 Reset switch stress when cold
    ``make crossings`` found the reset switch holding 3.306 V at ff, 0 C with vdd_logic 1.08 V (idle, schematic) against 3.3 V, because the anti-blooming device's threshold rises when cold and pd sat at 0.29 V under strong light. That device is now 1.2 um wide and carries the photocurrent at a smaller overdrive: 3.26 V there (idle, reset switch and comparator extracted). The case is kept as the own row hv_device_voltage_cold_split.
 
+Reset switch stress at the slow corner with vdda at 3.6 V
+   ``make crossings`` found the reset switch holding 3.32 V (ss, 70 C) and 3.34 V (ss, 0 C, fast passives) from gate and source to drain under strong light with vdda at 3.6 V, against 3.3 V (idle, extracted), and the own row hv_device_voltage_slow_high read 3.344 V at ss_cold with vdda 3.6 V. The anti-blooming device (1.2 um by 1 um) held pd at only 0.256 V there, because its source sits above the substrate and the body effect raises its threshold when slow and cold. Operating points of the device alone carrying 1 uA showed that width alone moves the clamp little (0.288 V at 4 um by 1 um), while a short channel lifts it (0.311 V at 2 um by 0.45 um, 0.326 V at 4 um by 0.45 um). The device is now 4 um by 0.45 um. It leaks under 0.1 pA with pd at vdda (ff, 70 C) and adds about 1.6 fF to pd (the calibration pixel read 124.0 fF at tt against 122.4 fF), so the transfer photocurrents now scale with c_photodiode plus 14 fF. The row reads 3.274 V (idle, reset switch extracted).
+
+Mid-scale light at code 142
+   With the wider anti-blooming device the mid-scale bench read code 144 and pixel_power failed at 4.039 uW against 4 uW at tt (counter 1.927 uW, analog 2.094 uW), where it had read 3.9995 uW at code 142. The two extra counts and 62 ns more of the armed comparator account for the 40 nW. The cause lay in the bench: its photocurrent (50.3 nA) had been sized for the 110 fF photodiode alone, while pd carries 122 to 124 fF with the comparator's input and the reset switch, so the mid-scale figures had all been taken at code 142 (56 % of the window) instead of code 128. The mid-scale light now scales with c_pixel and the supply as the transfer bench's third pixel does.
+
+Buried layer under the taller reset switch
+   With the nwell of the reset pmos drawn to the height of the wider anti-blooming device, the kit's deck derived an n+ buried layer under the nwell and flagged it as narrower than 1 um (NBL.a, two markers beside the nwell tie). The nwell keeps its old height, since it needs to hold only the pmos and its tie, and DRC is clean.
+
 Fixed reference and the replica trip
 ------------------------------------
 
@@ -76,7 +85,7 @@ Supply spike through the keeper
    A keeper on n1 straight from vdda drew a 35.7 uA peak at the decision (crossing bench, tt). The keeper now shares m16's limit with m9 and m14, and the crossing peak is 2.0 to 3.4 uA.
 
 Transfer codes past the window
-   With the clamp holding the preamp tail, the input pair's gate no longer follows pd, so pd carries about 12 fF more over its swing (the calibration pixel read 122 fF at tt). The darkest transfer pixel then crossed after the window at ss_cold and ff_hot. The transfer photocurrents now scale with c_pixel (c_photodiode plus 12 fF).
+   With the clamp holding the preamp tail, the input pair's gate no longer follows pd, so pd carries about 12 fF more over its swing (the calibration pixel read 122 fF at tt). The darkest transfer pixel then crossed after the window at ss_cold and ff_hot. The transfer photocurrents now scale with c_pixel (c_photodiode plus 12 fF, 14 fF since the anti-blooming device was widened).
 
 Operating point with the column reference
    The transfer run stopped with 'timestep too small' at node vref at tt once vref came through 1 kohm. The bench reference now carries 200 fF of cap_cmim for the column line.
@@ -135,7 +144,7 @@ Attempt 2
    The enable kept as its own net, so clk passes one AND2 and the gate holds still after dec (2.3 nW held). Frame power 1.71 uW at tt in the same run, and 1.85 uW in the midscale bench (two frames at code 139, schematic). The kit flip-flop costs about 134 fJ a count, about two flop clock cycles for each count of a ripple counter.
 
 Attempt 3
-   The counter now comes from the kit's stock flow with its routed wiring extracted (about 52 fF over 25 nets), which raised the mid-scale figure to 1.986 uW and the pixel to 4.085 uW (signoff sim midscale, tt, code 142). Runs of the counter alone put the saturation gate and its inputs at about 8 fJ a count and the wiring at about 9 fJ a count. Stage 1 is now clocked by stage 0's next state, the output of the saturation gate, so stage 0 needs no inverted output and takes the kit's Q-only flip-flop (sg13g2_dfrbpq_1), which the flow swaps in after synthesis. The counter drew 1.900 uW and the pixel 3.9995 uW in the same bench, so pixel_power is met by 0.5 nW only. Denser floorplans moved the wiring's estimated share between 6.6 and 10.5 fJ a count without a trend, and none was kept. These three attempts leave the row out of reach with the kit's flip-flops.
+   The counter now comes from the kit's stock flow with its routed wiring extracted (about 52 fF over 25 nets), which raised the mid-scale figure to 1.986 uW and the pixel to 4.085 uW (signoff sim midscale, tt, code 142). Runs of the counter alone put the saturation gate and its inputs at about 8 fJ a count and the wiring at about 9 fJ a count. Stage 1 is now clocked by stage 0's next state, the output of the saturation gate, so stage 0 needs no inverted output and takes the kit's Q-only flip-flop (sg13g2_dfrbpq_1), which the flow swaps in after synthesis. The counter drew 1.900 uW and the pixel 3.9995 uW in the same bench, so pixel_power is met by 0.5 nW only. Denser floorplans moved the wiring's estimated share between 6.6 and 10.5 fJ a count without a trend, and none was kept. These three attempts leave the row out of reach with the kit's flip-flops. Once the mid-scale bench converted at code 128 instead of 142 (see the bench's entry under the reset switch), the same counter drew 1.715 uW there (signoff sim midscale, tt).
 
 Simulation
 ----------
@@ -160,3 +169,6 @@ Replicas that started decided
 
 Timestep too small in the coincidence run
    The coincidence deck (nine counters at transistors, dec swept across one clock edge) stopped at the second clock edge with 'timestep too small' (vbench#branch) when its step was held to 10 ps. With ceilings of 5 ps, 20 ps, 50 ps and 0.2 ns it ran through, and the deck now uses 0.2 ns. The sweep first ran from -100 ps to +100 ps about the edge, but at ss_cold only its last point came after the count changed, so it now runs from -75 ps to +125 ps in 25 ps steps.
+
+Timestep too small at vref in the mid-scale run at ff, 0 C
+   Once the mid-scale light converted at code 128, ``make crossings`` stopped the mid-scale run at ff, 3.6 V, 0 C at 6.06 us, as the converting pixel decided, with "Timestep too small ... trouble with node vref" (comparator, reset switch and bias mirror extracted). The other five crossings ran through. Copies of the stopped deck cut at 6.3 us were run with one change each: the reference resistor with self-heating off, an ideal 1 kohm resistor in its place, an ideal 200 fF capacitor in place of the column line's cap_cmim, trapezoidal integration, and the calibration pixel and step replica left out. Each ran through, and the unchanged copy stopped at the same instant. A copy that saved every node up to 6.0597 us showed dec at 0.35 V and en_b at 0.68 V, both rising at about 1 V/ns, and nothing beyond the rails. No single device or setting is shown to cause the stop, since any change to the deck moves the time steps. A whole copy with trapezoidal integration ran the 20 us through and converted within 0.17 LSB. Note that the transfer deck's breakpoints every 250 ns fell on the clock's own edges while the clock was in that deck, so they added no time point of their own there and acted on the run only as one more such change. The case stays listed as not measured.

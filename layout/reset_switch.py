@@ -35,14 +35,15 @@ bloom_x = 0.0
 switch_x = 3.0
 tap_p_x = -1.35
 tap_n_x = switch_x + 2.0
-bloom_w = 1.2
+bloom_w = 4.0
+bloom_l = 0.45
 rise = bloom_w - 0.6
 
 # substrate tie
 place("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_p_x, -0.09)
 
 # anti-blooming nmos: vdd_logic on the left, pd on the right
-place("nmosHV", {"w": f"{bloom_w:g}u", "l": "1u", "ng": "1"}, bloom_x, 0.0)
+place("nmosHV", {"w": f"{bloom_w:g}u", "l": f"{bloom_l:g}u", "ng": "1"}, bloom_x, 0.0)
 
 # reset pmos: pd on the left, vdda on the right
 place("pmosHV", {"w": "0.6u", "l": "0.4u", "ng": "1"}, switch_x, 0.0)
@@ -53,8 +54,9 @@ place("ntap1", {"w": "1u", "l": "1u"}, tap_n_x, -0.2)
 # one thick oxide over both devices, since their own are closer than TGO.e
 box(THICK_OXIDE, bloom_x - 0.27, -0.62, switch_x + 1.7, 1.22 + rise)
 
-# one nwell for the pmos and its tie
-box(NWELL, switch_x - 0.62, -0.62, tap_n_x + 1.24, 1.22 + rise)
+# one nwell for the pmos and its tie, kept short, because a taller one makes the deck derive
+# a buried layer under it
+box(NWELL, switch_x - 0.62, -0.62, tap_n_x + 1.24, 1.82)
 
 # bloom gate to vdd_logic
 box(POLY, bloom_x + 0.34, 0.6 + rise, bloom_x + 0.64, 0.98 + rise)
@@ -63,7 +65,7 @@ box(METAL1, bloom_x + 0.07, 0.0, bloom_x + 0.23, 0.96 + rise)
 box(METAL1, bloom_x + 0.07, 0.7 + rise, bloom_x + 0.62, 0.96 + rise)
 
 # pd strap, bloom source to switch drain
-box(METAL1, bloom_x + 1.45, 0.1, switch_x + 0.23, 0.5)
+box(METAL1, bloom_x + bloom_l + 0.45, 0.1, switch_x + 0.23, 0.5)
 
 # rst_b gate contact below the switch, on the vdda side and away from pd
 box(POLY, switch_x + 0.34, -0.57, switch_x + 0.74, -0.18)
