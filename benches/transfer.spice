@@ -22,7 +22,10 @@ xreference vref 0 vref_source
 
 iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
-xdrivers clk rst_n rst_b vdda_pixel vbench 0 frame_drivers
+* rst_b as in frame_drivers, without the clock and rst_n: the counters are replayed, and the
+* clock's 0.2 ns edges set most of the run time. t0 is the clock source's 64th fall.
+vrst_b rst_b_source 0 pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
+xrst_b rst_b_source rst_b 0 rsil w=0.5u l=71u
 
 * five pixels, each dec loaded by a kit gate input; their counters are replayed in icarus
 * from the decision times, because a co-simulation of them slows this run more than tenfold
@@ -65,10 +68,11 @@ xramp5 vref vbp dec_ramp5 vdda_spare vbench vbench 0 ramp_replica tcross={2u+c_p
 .csparam tcross_4={2u+c_pixel*swing/iph_4}
 .csparam tcross_5={2u+c_pixel*swing/iph_5}
 .csparam vref_level={vref_level}
+.csparam t0_clock=2u
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
 
-.save v(clk) v(pd_cal) v(dec_step) v(dec_ramp1) v(dec_ramp2) v(dec_ramp3) v(dec_ramp4) v(dec_ramp5)
+.save v(pd_cal) v(dec_step) v(dec_ramp1) v(dec_ramp2) v(dec_ramp3) v(dec_ramp4) v(dec_ramp5)
 .save v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5)
 * The step is held to 1 ns and paced by breakpoints every 250 ns, as in the column bench.
 * With the step free, the tt run stopped with a time step too small (trouble with node vref)
@@ -80,7 +84,7 @@ rpacing pacing 0 1meg
 .control
 run
 
-meas tran t0 when v(clk)=$&half_logic fall=64 > /dev/null
+let t0 = $&t0_clock
 meas tran vrst_cal find v(pd_cal) at=t0 > /dev/null
 meas tran tcross_cal when v(pd_cal)=$&vref_level fall=1 from=t0 > /dev/null
 meas tran tdec_step when v(dec_step)=$&half_logic rise=1 from=4u > /dev/null
