@@ -141,7 +141,7 @@ The code is (t_int + t_d) / 31.25 ns, with t_int = C (V_rst - vref) / I_ph and t
 Results
 -------
 
-Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one clean-clone CI run (`bash .ci/run`, 2314 s on eight cores) of the commit that added the model, the counter's testbench and its flow, and `make datasheet` wrote the table and the plots from that run's folders. A row marked "not met" stands in signoff/pending with its reason.
+Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 
@@ -160,7 +160,7 @@ The comparator's decision delay after its input crosses vref plus its offset, ag
 
 .. image:: plot_supply_current.png
 
-The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog rail carries the photodiode's recharge at the reset (1 us), then the armed comparator (0.66 uA before the crossing) until the decision at about 6.4 us, then the reference branch and the decided comparator. The counter's rail shows the clock gate's input switching through the whole frame, and the flip-flops' switching while the counter counts from 2 us to the decision.
+The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog rail carries the photodiode's recharge at the reset (1 us), then the armed comparator (0.76 uA before the crossing) until the decision at about 6.0 us, then the reference branch and the decided comparator. The counter's rail shows the clock gate's input switching through the whole frame, and the flip-flops' switching while the counter counts from 2 us to the decision.
 
 Layout
 ------
@@ -175,7 +175,7 @@ Layout
      - 38.7 um by 17.8 um
      - layout_comparator.png
    * - reset_switch
-     - 7.6 um by 2.4 um
+     - 7.6 um by 5.2 um
      - layout_reset_switch.png
    * - bias_mirror
      - 15.4 um by 8.9 um
@@ -195,4 +195,4 @@ model/needle_pixel.sv is a real-number model of one channel: pd falls from V_rst
 Limitations
 -----------
 
-The counter's power at mid-scale is above its 1 uW row, because a count toggles kit flip-flops that cost more than the row allows at 32 MHz. The rows on device voltage over the whole frame at ff_hot and on the reset switch at ss_cold with vdda at 3.6 V are not met. signoff/pending and doc/failures.rst give the figures, the attempts and the reasons.
+The counter's power at mid-scale is above its 1 uW row, because a count toggles kit flip-flops that cost more than the row allows at 32 MHz. The rows on device voltage over the whole frame at ff_hot are not met. signoff/pending and doc/failures.rst give the figures, the attempts and the reasons.
