@@ -141,7 +141,7 @@ The code is (t_int + t_d) / 31.25 ns, with t_int = C (V_rst - vref) / I_ph and t
 Results
 -------
 
-Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A row marked "not met" stands in signoff/pending with its reason.
+Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A clean-clone CI run of the same commit printed the same figures. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 

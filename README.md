@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 21 min on eight cores beside other simulations. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 21 min on eight cores beside other simulations. A clean-clone CI run of the same commit (`bash .ci/run` with an empty HOME, 1170 s on eight cores) printed the same figures. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
