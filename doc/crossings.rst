@@ -71,4 +71,4 @@ With the anti-blooming device at 1.2 um by 1 um the reset switch had held 3.32 V
 
 The mid-scale case at ff, 3.0 V, 70 C runs as the extra corner ff_low, because ``signoff sim ... --at vdd=3.0`` stops for a cell given only as a netlist ("SIGNOFF ERROR: schematic of counter: there is no file spice/counter.spice").
 
-The mid-scale run at ff, 3.6 V, 0 C stopped at 6.06 us, as the converting pixel decided, with "Timestep too small ... trouble with node vref". This is the stop that the transfer and column benches avoid with breakpoints every 250 ns. Copies of the stopped deck cut at 6.3 us each ran through with one change: the reference resistor with self-heating off, an ideal 1 kohm in its place, an ideal 200 fF in place of the column line's cap_cmim, trapezoidal integration, or the calibration pixel and step replica left out. The stop therefore comes and goes with any change to the deck, and no one device was found to cause it. A whole copy of the deck with trapezoidal integration ran through and converted at code 130 against 129.83 computed (0.17 LSB, pixel power 4.50 uW), which shows the channel converting there, but that run is not the bench's own setting, so the case stays listed in signoff/pending.
+The mid-scale run at ff, 3.6 V, 0 C stopped at 6.06 us, as the converting pixel decided, with "Timestep too small ... trouble with node vref". This is the stop of unknown cause that the failure log records for the transfer and column benches. Copies of the stopped deck cut at 6.3 us each ran through with one change: the reference resistor with self-heating off, an ideal 1 kohm in its place, an ideal 200 fF in place of the column line's cap_cmim, trapezoidal integration, or the calibration pixel and step replica left out. The stop therefore comes and goes with any change to the deck, and no one device was found to cause it. A whole copy of the deck with trapezoidal integration ran through and converted at code 130 against 129.83 computed (0.17 LSB, pixel power 4.50 uW), which shows the channel converting there, but that run is not the bench's own setting, so the case stays listed in signoff/pending.
