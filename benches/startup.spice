@@ -69,35 +69,49 @@ xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep={t0_settle
 
 * rest of the column
 * The other twelve pixels of the column load vbp with their tail m6 and replica source m20 only,
-* sources on vdda and drains held near their armed levels (tail 2.18 V, feed 2.0 V at tt). Whole
-* dark pixels in their place made a column run seven times slower, and vbp differed by at most
-* 21 mV during its fall and 0.2 mV once settled (tt).
+* through a copy of the comparator's bias sample m50 on rst_b_following, so each held bias floats
+* through the ramp and meets vbp at the first reset, as a pixel of a later row does. Sources on
+* vdda and drains held near their armed levels (tail 2.18 V, feed 2.0 V at tt). Whole dark pixels
+* in their place made a column run seven times slower, and vbp differed by at most 21 mV during
+* its fall and 0.2 mV once settled (tt, before the bias was sampled).
 vcolumn_tail column_tail 0 pwl(0 0 1u {vref_level+0.7})
 vcolumn_feed column_feed 0 pwl(0 0 1u {vref_level+0.5})
-xtail1 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail2 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail3 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail4 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail5 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail6 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail7 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail8 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail9 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail10 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail11 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xtail12 column_tail vbp vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
-xfeed1 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed2 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed3 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed4 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed5 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed6 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed7 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed8 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed9 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed10 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed11 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
-xfeed12 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xsample1 column_vbs1 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample2 column_vbs2 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample3 column_vbs3 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample4 column_vbs4 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample5 column_vbs5 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample6 column_vbs6 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample7 column_vbs7 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample8 column_vbs8 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample9 column_vbs9 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample10 column_vbs10 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample11 column_vbs11 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xsample12 column_vbs12 rst_b_following vbp vdda_spare sg13_hv_pmos w=0.3u l=0.45u
+xtail1 column_tail column_vbs1 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail2 column_tail column_vbs2 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail3 column_tail column_vbs3 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail4 column_tail column_vbs4 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail5 column_tail column_vbs5 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail6 column_tail column_vbs6 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail7 column_tail column_vbs7 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail8 column_tail column_vbs8 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail9 column_tail column_vbs9 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail10 column_tail column_vbs10 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail11 column_tail column_vbs11 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xtail12 column_tail column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=12u l=4u ng=12
+xfeed1 column_feed column_vbs1 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed2 column_feed column_vbs2 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed3 column_feed column_vbs3 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed4 column_feed column_vbs4 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed5 column_feed column_vbs5 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed6 column_feed column_vbs6 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed7 column_feed column_vbs7 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed8 column_feed column_vbs8 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed9 column_feed column_vbs9 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed10 column_feed column_vbs10 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed11 column_feed column_vbs11 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
+xfeed12 column_feed column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
 
 .csparam iph_pixel={iph_pixel}
 .csparam iph_calibration={iph_calibration}
@@ -110,6 +124,7 @@ xfeed12 column_feed vbp vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
 
 .save v(clk) v(vbp) v(pd) v(pd_held) v(pd_cal) v(dec) v(dec_held) v(dec_step)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(column_vbs1) v(xmirror.boost) v(xmirror.sense) v(xpixel.xcomparator.vbs) v(xpixel_held.xcomparator.vbs)
 .tran 1n {10u*settled_frame}
 
 .control

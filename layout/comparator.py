@@ -454,10 +454,10 @@ x, y = m13b.contact(0, up=False, x=25.0)
 vline("m1", x, Y_VSSA_LINE, y, 0.16)
 
 # rst_b and reset through the first slow inverter
-x, y = m41.contact(0)
-_, y_up = m40.contact(0, up=False)
-vline("m1", x, y, y_up, 0.21)
-label("m1", "rst_b", x, (y + y_up) / 2)
+x_rst_b, y = m41.contact(0)
+_, y_rst_b = m40.contact(0, up=False)
+vline("m1", x_rst_b, y, y_rst_b, 0.21)
+label("m1", "rst_b", x_rst_b, (y + y_rst_b) / 2)
 x_reset = m41.col(1)
 vline("m1", x_reset, m41.y + 0.1, m40.top - 0.1, 0.16)
 Y_CHANNEL = 9.45
@@ -563,16 +563,16 @@ vias(m5.col(0), Y_T1 + 0.15, "m1", "m3")
 X_B = 2.0
 b2 = pmos(7.0, 4.0, 7, X_B, Y_B2)
 b1 = pmos(7.0, 4.0, 7, X_B, Y_B1)
-x_vbp = b2.col(5) - 0.65
+x_vbs = b2.col(5) - 0.65
 for row in (b2, b1):
     y = gate_bar(row, list(range(7)), False)
-    via1(x_vbp, y, vertical=False)
+    via1(x_vbs, y, vertical=False)
     join(row, [1, 3, 5, 7], row.top + 0.3)
     hline("m1", 0.62, b2.right + 1.42, row.top + 0.3, 0.16)
     for i in (0, 2, 4, 6):
         via1(row.col(i), row.y + 0.5)
-vline("m2", x_vbp, b2.y - 0.26, b1.y - 0.26)
-label("m1", "vbp", x_vbp, b1.y - 0.26)
+vline("m2", x_vbs, b2.y - 0.26, b1.y - 0.26)
+label("m1", "vbs", x_vbs, b1.y - 0.26)
 hline("m2", b2.col(0) - 0.145, b2.col(4) + 0.145, b2.y + 0.5)
 hline("m2", b1.col(0) - 0.145, b1.col(6) + 0.145, b1.y + 0.5)
 x_source6 = m5.col(1)
@@ -586,6 +586,35 @@ x_source20 = m26.col(0)
 hline("m2", b2.col(6) - 0.145, x_source20 + 0.12, b2.y + 0.5)
 vline("m2", x_source20, Y_T1 + 0.15, b2.y + 0.5)
 vias(x_source20, Y_T1 + 0.15, "m1", "m2")
+
+# bias sample m51 and m50 right of the rows on one diffusion, vbs from the end of b1's gate bar,
+# the vbp pin on Metal2
+m51 = pmos(0.3, 0.45, 1, 34.9, b1.y + 0.15)
+m50 = pmos(0.3, 0.45, 1, 34.9 + m51.pitch, b1.y + 0.15)
+y_vbs = b1.y - 0.26
+x_vbs_end = b1.gate(6)[1] - 0.22
+via1(x_vbs_end, y_vbs, vertical=False)
+hline("m2", x_vbs_end - 0.145, m51.col(0) + 0.145, y_vbs)
+for device, column in ((m51, 0), (m50, 1)):
+    device.stub(column, y_vbs)
+    via1(device.col(column), y_vbs)
+# the pad runs left, away from the limit line
+hline("m2", m50.col(1) - 0.5, m50.col(1) + 0.145, y_vbs)
+label("m2", "vbp", m50.col(1), y_vbs)
+widen(m50, 0)
+label("m1", "sample", m50.col(0), m50.y + 0.15)
+
+# rst_b over the bias rows in Metal3
+x, y = m50.contact(0)
+Y_RST_B = b1.top + 0.45
+vias(x_rst_b, y_rst_b, "m1", "m3")
+vias(x, y, "m1", "m3")
+path("m3", [(x_rst_b, y_rst_b), (x_rst_b, Y_RST_B), (x, Y_RST_B), (x, y)])
+
+# en_b from the end of its Metal4 line up to m51 in Metal3, turning below vbs and the rst_b line
+x, y = m51.contact(0)
+vias(x, y, "m1", "m3")
+path("m3", [(m14.col(1), Y_EN_M4), (m14.col(1), b2.top), (x, b2.top), (x, y)])
 
 # vdda: taps at both ends of the bias rows, the row sources, a lane down to the pmos row
 for x in (0.62, b2.right + 0.42):

@@ -11,9 +11,10 @@ xm2 vbp iref vssa vssa sg13_hv_nmos w=1u l=4u
 * one unit of the preamp tail m6
 xm3 vbp vbp vdda vdda sg13_hv_pmos w=1u l=4u
 
-* Power-up pull-down. The rail's ramp leaves vbp near vdda, and 50 nA into a column's
-* gates needs tens of us to bring it down. While a copy of m3 carries less than half
-* its current, m8 pulls vbp down; it lets go about 25 mV above the settled level.
+* Power-up pull-down. The rail's ramp leaves the column's held biases near vdda, and they
+* meet vbp at the first reset, where m2's sink alone would need tens of us to bring a
+* column's gates down. While a copy of m3 carries less than m5's 25 nA, m8 pulls vbp down;
+* it lets go about 25 mV above the settled level.
 * one unit, a copy of m3
 xm4 sense vbp vdda vdda sg13_hv_pmos w=1u l=4u
 * half of m1's current, 25 nA
