@@ -5,7 +5,7 @@ LAYOUT_CELLS = comparator reset_switch bias_mirror
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PYTHON_EXE ?= python3
 
-.PHONY: build counter layout layout-plots rules midscale test signoff crossings clean
+.PHONY: build counter layout layout-plots rules midscale test signoff crossings column column-decks clean
 
 build: counter layout
 
@@ -25,6 +25,22 @@ signoff: build
 # outside CI; doc/crossings.rst records the figures
 crossings: build
 	scripts/crossings.sh
+
+# the column's full set at every corner, outside CI; doc/column.rst records the figures
+column: build
+	scripts/column.sh
+
+# the column decks, typed out from their lists of frames
+COLUMN_CI = dark dark 6 6
+COLUMN_A = dark dark spread dark 6 6 dark 2 2
+COLUMN_B = dark dark 1 1 dark 0 0 dark
+column-decks: scripts/column_deck.py
+	python3 scripts/column_deck.py benches/column.spice mid $(COLUMN_CI)
+	python3 scripts/column_deck.py benches/column_240.spice 240 $(COLUMN_CI)
+	python3 scripts/column_deck.py benches/column_full_a.spice mid $(COLUMN_A)
+	python3 scripts/column_deck.py benches/column_full_b.spice mid $(COLUMN_B)
+	python3 scripts/column_deck.py benches/column_full_a_240.spice 240 $(COLUMN_A)
+	python3 scripts/column_deck.py benches/column_full_b_240.spice 240 $(COLUMN_B)
 
 clean:
 	rm -rf build
