@@ -52,6 +52,10 @@ xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep=5u
 .csparam vdd_digital={vdd_logic}
 .csparam half_logic={vdd_logic/2}
 
+* With the counter at transistors and the comparator's bias sampled, the default SPARSE solver
+* diverged to NaN in gmin and source stepping and found no operating point; KLU finds it.
+.option klu
+
 .save v(pd) v(pd_cal) v(dec) v(dec_step) v(clk) v(vref)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save i(vpixel) i(vmirror) i(vshifter) i(vcounter)
