@@ -42,6 +42,11 @@ def frame_code(frame):
     return {"dark": -1, "spread": -2}.get(frame, None)
 
 
+def keep(extreme, candidate, compare):
+    """Control lines that set extreme to candidate when candidate compares past it."""
+    return [f"if {candidate} {compare} {extreme}", f"  let {extreme} = {candidate}", "end"]
+
+
 def deck(code, frames):
     if code not in CURRENTS:
         raise SystemExit(f"unknown code {code}")
@@ -165,27 +170,17 @@ def deck(code, frames):
             lines.append(f"let dark_peak_{index} = 0")
             for neighbour in NEIGHBOURS:
                 peak = f"peak_{index}_{neighbour}"
-                lines += [
-                    f"meas tran {peak} max v(dec{neighbour}) from={t0:.6g} to=tdec_{index} > /dev/null",
-                    f"if {peak} gt dark_peak_{index}",
-                    f"  let dark_peak_{index} = {peak}",
-                    "end",
-                ]
+                lines.append(f"meas tran {peak} max v(dec{neighbour}) from={t0:.6g} to=tdec_{index} > /dev/null")
+                lines += keep(f"dark_peak_{index}", peak, "gt")
             lines.append(f"print dark_peak_{index} >> column.txt")
         else:
             lines.append(f"let first_{index} = 1")
             lines.append(f"let last_{index} = 0")
             for neighbour in NEIGHBOURS:
                 decided = f"tn_{index}_{neighbour}"
-                lines += [
-                    f"meas tran {decided} when v(dec{neighbour})=$&half_logic rise=1 from={t0:.6g} to={end:.6g} > /dev/null",
-                    f"if {decided} lt first_{index}",
-                    f"  let first_{index} = {decided}",
-                    "end",
-                    f"if {decided} gt last_{index}",
-                    f"  let last_{index} = {decided}",
-                    "end",
-                ]
+                lines.append(f"meas tran {decided} when v(dec{neighbour})=$&half_logic rise=1 "
+                             f"from={t0:.6g} to={end:.6g} > /dev/null")
+                lines += keep(f"first_{index}", decided, "lt") + keep(f"last_{index}", decided, "gt")
             lines.append(f"print first_{index} last_{index} >> column.txt")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

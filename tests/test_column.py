@@ -58,31 +58,24 @@ def test_missing_neighbour_fails():
         column.report(read_figures(os.path.join(CASES, "column_missing_neighbour.txt")))
 
 
-def test_dark_neighbour_that_decided_fails():
+def fails_with(**changes):
     figures = good()
-    figures["dark_peak_1"] = 1.1
+    figures.update(changes)
     with pytest.raises(BenchError):
         column.report(figures)
+
+
+def test_dark_neighbour_that_decided_fails():
+    fails_with(dark_peak_1=1.1)
 
 
 def test_neighbour_after_the_judged_pixel_fails():
-    figures = good()
-    figures["last_2"] = figures["tdec_2"] + 1e-9
-    with pytest.raises(BenchError):
-        column.report(figures)
+    fails_with(last_2=good()["tdec_2"] + 1e-9)
 
 
 def test_lit_reference_fails():
-    figures = good()
-    figures["lead_1"] = 6
-    figures["first_1"] = 1.58e-5
-    figures["last_1"] = 1.59e-5
-    with pytest.raises(BenchError):
-        column.report(figures)
+    fails_with(lead_1=6, first_1=1.58e-5, last_1=1.59e-5)
 
 
 def test_judged_decision_outside_its_frame_fails():
-    figures = good()
-    figures["tdec_3"] = figures["t0_3"] + 9.5e-6
-    with pytest.raises(BenchError):
-        column.report(figures)
+    fails_with(tdec_3=good()["t0_3"] + 9.5e-6)
