@@ -3,7 +3,7 @@ Crossings
 
 ``make crossings`` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI (scripts/crossings.sh). The opposite passives and the fast transistors at 3.0 V use extra corners in crossings/needle_pixel_crossings.toml, and the other cases move one setting of a locked corner with ``--at``. Each case runs in its own folder under build/crossings, beside its logs.
 
-The figures below come from one ``make crossings`` run on the drawn design with the anti-blooming device at 4 um by 0.45 um and the mid-scale light at code 128: the comparator, the reset switch and the bias mirror are simulated from their extracted netlists, and the level shifter and the counter from their netlists. The idle bench also runs the ``at`` settings of its own rows at each case (vdda 3.6 V, vdd_logic 1.08 V, and 0 C with vdd_logic 1.08 V), and the worst of them is given in parentheses where it differs.
+The figures below come from one ``make crossings`` run on the drawn design with the anti-blooming device at 4 um by 0.45 um and the mid-scale light at code 128, before the comparator sampled its bias, and the crossings have not been run again since that change: the comparator, the reset switch and the bias mirror are simulated from their extracted netlists, and the level shifter and the counter from their netlists. The idle bench also runs the ``at`` settings of its own rows at each case (vdda 3.6 V, vdd_logic 1.08 V, and 0 C with vdd_logic 1.08 V), and the worst of them is given in parentheses where it differs.
 
 .. list-table::
    :header-rows: 1

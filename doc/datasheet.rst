@@ -46,7 +46,7 @@ The pixel is the subcircuit ``pixel`` (spice/pixel.spice) beside one ``counter``
      - pixel, bias_mirror
      - analog
      - about vdda - 0.9 V
-     - tail bias, shared by a column
+     - column bias, sampled by each comparator during reset
    * - dec
      - pixel, counter
      - output, input
@@ -126,9 +126,9 @@ Frame timing
    * - 0 to 1 us
      - code of the last frame valid; comparator decided, its bias cut
    * - 1 us
-     - rst_b and rst_n fall: pd reset to vdda, latch re-armed, counter cleared
+     - rst_b and rst_n fall: pd reset to vdda, latch re-armed, counter cleared, the column's vbp sampled onto each comparator's tail
    * - 2 us (t0)
-     - rst_b rises just after a clock fall, rst_n a quarter period later: integration and counting start
+     - rst_b rises just after a clock fall, rst_n a quarter period later: integration and counting start, each comparator holds its sampled bias
    * - t0 + (k + 1/2) x 31.25 ns, k = 0 to 255
      - rising clock edges that may be counted
    * - decision
@@ -141,7 +141,7 @@ The code is (t_int + t_d) / 31.25 ns, with t_int = C (V_rst - vref) / I_ph and t
 Results
 -------
 
-Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A clean-clone CI run of the same commit printed the same figures. A row marked "not met" stands in signoff/pending with its reason.
+Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A clean-clone CI run of commit 87a4d46, which holds this design, printed the same figures. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 
@@ -160,7 +160,14 @@ The comparator's decision delay after its input crosses vref plus its offset, ag
 
 .. image:: plot_supply_current.png
 
-The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog rail carries the photodiode's recharge at the reset (1 us), then the armed comparator (0.76 uA before the crossing) until the decision at about 6.0 us, then the reference branch and the decided comparator. The counter's rail shows the clock gate's input switching through the whole frame, and the flip-flops' switching while the counter counts from 2 us to the decision.
+The analog supply current (pixel and reference branch) and the counter's current over the second frame of the mid-scale bench at tt. The analog rail carries the photodiode's recharge at the reset (1 us), then the armed comparator (0.64 uA before the crossing) until the decision at about 6.0 us, then the reference branch and the decided comparator. The counter's rail shows the clock gate's input switching through the whole frame, and the flip-flops' switching while the counter counts from 2 us to the decision.
+
+Column
+------
+
+The bias mirror serves a column and the reference serves the array. Each comparator samples vbp through M50 and M51 while rst_b is low and its latch is armed, and holds the sample on its own tail and replica gates (about 190 fF) through the integration. Neighbours that decide or re-arm therefore leave an armed pixel's bias alone, and a decided pixel reconnects only as its re-arm takes its own tail's kick back. No decoupling or buffer is added, and the sample costs one pair of minimum switches per pixel. The mirror's power-up pull-down brings a column of 16 held biases down within the first reset, and a longer column needs it scaled.
+
+The column rows judge a pixel at mid-scale and at code 240 in a column of 16 on one mirror, with its 15 neighbours crossing together 6 LSB before it after a dark frame and again after that lit frame, at every corner. The worst shift there was 1.02 ns (0.033 LSB, code 240 after a lit frame at tt) against the 0.5 LSB row, and no code moved. doc/column.rst gives the full set of cases that ``make column`` runs outside CI.
 
 Layout
 ------
@@ -195,4 +202,4 @@ model/needle_pixel.sv is a real-number model of one channel: pd falls from V_rst
 Limitations
 -----------
 
-The counter's power at mid-scale is above its 1 uW row, because a count toggles kit flip-flops that cost more than the row allows at 32 MHz. The rows on device voltage over the whole frame at ff_hot are not met. signoff/pending and doc/failures.rst give the figures, the attempts and the reasons.
+The counter's power at mid-scale is above its 1 uW row, because a count toggles kit flip-flops that cost more than the row allows at 32 MHz. The rows on device voltage over the whole frame at ff_hot are not met. The bias mirror's power-up sense draws 25 nA through every frame. At ff_hot an input slope of 12 V/us or more (codes below about 6) fires the latch at the reset's release, so those codes read 1 or 2; no row judges them. signoff/pending and doc/failures.rst give the figures, the attempts and the reasons.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, working concrete cases through it and recomputing its budgets. No simulation was run in the review. The table keeps each fault that was shown, the fix taken and the bench, test or run that now exercises it. A later reading of the plan added cases R1 to R3, each checked here by the shortest simulation named in its row. Rows 16 to 31 come from a review of the first-cut channel, whose benches were run with changed conditions, and from a reading of the revised plan by hand estimates.
+The plan was reviewed before design work by reading it against the specification, working concrete cases through it and recomputing its budgets. No simulation was run in the review. The table keeps each fault that was shown, the fix taken and the bench, test or run that now exercises it. A later reading of the plan added cases R1 to R3, each checked here by the shortest simulation named in its row. Rows 16 to 31 come from a review of the first-cut channel, whose benches were run with changed conditions, and from a reading of the revised plan by hand estimates. Rows 32 to 34 and 41 to 44 come from a review of the drawn channel in a column of 16 on one mirror and of its power budget.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,38 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The column row judges the decision-time shift in LSB and prints the code shift.
      - column_decision_shift.
+   * - 32
+     - Neighbours deciding together push the shared vbp up while a pixel is still armed (15 neighbours 190 ns before a mid-scale pixel: -1.76 LSB at ff_hot, -0.53 LSB at tt).
+     - serious
+     - Fixed. Each comparator samples vbp onto its own tail and replica gates through m50 and m51 while rst_b is low and its latch is armed, and holds it through the integration, so no neighbour reaches an armed pixel's bias.
+     - column_decision_shift and column_decision_shift_240 (neighbours together 6 LSB before, at every corner); ``make column`` for the other leads.
+   * - 33
+     - Every lit pixel re-arms at once and pulls vbp down, and the column bench ordered its frames to avoid it (bright after bright: -0.50 LSB at ff_hot).
+     - serious
+     - Fixed as in 32. A decided pixel's kick stays on its held node, and m51 reconnects that node only as its re-arm takes the kick back. The column decks follow a lit frame with a lit one and with a dark one, and the frame order is fixed by the list of cases alone.
+     - column_decision_shift and column_decision_shift_240 (the second lit frame); ``make column`` (dark after lit).
+   * - 34
+     - The pixel met its 4 uW by 0.5 nW, and the power-up sense draws all frame.
+     - serious
+     - Fixed for power: with the bias sample the armed current fell from 0.76 uA to 0.64 uA at tt, and a lower diode current was tried and reverted (failure log). The sense branch still draws 25 nA and is listed as not yet built.
+     - pixel_power and analog_power (midscale); pending for the sense branch.
+   * - 41
+     - The kick acts as an input shift, so its time grows as 1/slope, and the column judged only mid-scale with leads of 100 ns or more.
+     - serious
+     - The column decks judge a pixel at mid-scale and at code 240, with neighbours spread over 2 us, together 0, 1, 2 and 6 LSB before it, the whole column in one light, dark after lit and lit after lit.
+     - column_decision_shift_240; ``make column`` (doc/column.rst).
+   * - 42
+     - A smaller or non-swinging tail does not cut the step on vbp, and a tail kept on breaks the idle row.
+     - serious
+     - The fix keeps the tail switched and its size, and takes the whole column's gate charge off vbp during the integration instead.
+     - column rows; idle_current.
+   * - 43
+     - Decoupling sized for 0.1 LSB would stall power-up.
+     - serious
+     - No decoupling was added. The startup bench loads vbp with twelve more tails and replicas behind their own bias samples on the following rst_b, so their held gates meet vbp only at the first reset, as a later row's would.
+     - startup (first conversion).
+   * - 44
+     - A column buffer costs the pixel its power row and needs its own stability and start-up rows.
+     - serious
+     - No buffer was added, so no stability row applies.
+     - pixel_power (midscale).

@@ -111,6 +111,33 @@ Supply spike from the latch output's edge
 Probe names under the pixel
    signoff renames a probe into a drawn block's flat netlist (xcomparator.xlatch.n1 to xcomparator.xlatch_n1) when the block's instance is at the deck's top level, but it left v(xpixel.xcomparator.xpreamp.tail) as written, and the idle run stopped with no such vector. The idle and mid-scale benches now place the pixel's three blocks and its two wire loads themselves.
 
+Column bias
+-----------
+
+Neighbours' decisions and re-arms on the shared vbp
+   Every pixel's tail m6 and trip replica m20 had their gates on the column's vbp, about 190 fF a pixel, and their drains swing by about 1 V whenever en_b switches. In a column of 16 on one mirror, neighbours deciding together a few LSB before a mid-scale pixel pushed vbp up by tens of mV, and after a lit frame the re-arm of every lit pixel pulled it down by about 25 mV at t0, which the mirror's 50 nA restored only over microseconds. The first column bench had its neighbours dark before the judged frame, which hid the second case. The same deck with the 15 neighbours crossing together 6 LSB before the judged pixel (tt, schematic) stopped with a time step too small at vref as the neighbours decided (see below). Each comparator now samples vbp through m50 while rst_b is low and holds it on its own tail and replica gates through the integration, so a neighbour's kick never reaches a pixel that is still armed. The same deck then ran through and moved the judged decision by +0.11 ns after a dark frame and -0.22 ns after a lit one, against the dark reference (signoff sim column, tt, schematic).
+
+Bias drift over lit frames
+   With m50 alone, a decided pixel's held gates met vbp as soon as rst_b fell, about 30 ns before its re-arm took its tail's kick back, so every reset after a lit frame held vbp up for that time and the mirror's diode drew a little charge off it. The held bias then fell by 1.5 mV after the first lit frame and less after each further one, 6.7 mV below the reference after five lit frames, and the judged pixel decided 3.3 ns (0.10 LSB) early in the dark frame that followed (column_full_b at tt, extracted comparator, with the diode at five sixths of the reference as in attempt 1 below). m51, on en_b in series with m50, now keeps a decided pixel's held gates apart from vbp until its re-arm. The column's own document gives the figures with m51.
+
+Latched power-up sense
+   The power-up sense (m4 and m5 of the bias mirror) draws 25 nA for the whole frame. A first attempt to stop it once vbp had settled cut m5 through a switch driven by the pull-down's own gate and left a 2 nA sink to hold sense high, so that the branch would act again only if vbp rose about 0.1 V above its level. The mid-scale deck then found no operating point, and in the startup bench at tt the branch latched off during the ramp itself, because vbp, no longer loaded by the column's gates, followed its settled level. When the column's held biases (about 3.18 V) met vbp at the first reset, the 2 nA sink needed microseconds to pull sense down, vbp stayed at 3.19 V through the reset, and no pixel decided in 14 us. The mirror keeps the always-on sense, and the 25 nA branch stays listed as not yet built.
+
+Pixel power
+   The pixel met its 4 uW by 0.5 nW at code 142 and by 0.28 uW at code 128, with 3.6 uW as the target.
+
+Attempt 1
+   The bias diode carried five sixths of the reference (m2 4.8 um long against m1's 4 um), so that every tail and replica on vbp drew five sixths of its current. With the bias sample the mid-scale pixel drew 1.553 uW on the analog rail and 3.292 uW in all at tt (mid-scale deck run by hand on the extracted comparator and mirror, KLU). The model bench's 8 V/us ramp at ff_hot then decided 100 ns after the reset's release, 163 ns before its input crossed vref. The sample's opening lowers the held bias, so the tail stood at about three quarters of its 600 nA while the stage climbed back above the trip. Copies of that ramp decided after the crossing with the diode at 1:1, with the sample's switch held closed, or with 200 fF more on the held node. Reverted.
+
+Attempt 2
+   With the diode at eleven twelfths (m2 4.36 um), the pixel drew 3.399 uW (same deck), and the 8 V/us ramp at ff_hot decided 39 ns after its crossing. A 10 V/us ramp then fired at the release, where the design before the sample held up to 10 V/us and failed at 12 V/us, so the margin to the brightest codes at ff_hot shrank. Reverted.
+
+Attempt 3
+   The diode stays at 1:1. The charge that the sample releases as it opens lifts each held bias, and the armed current fell from 0.76 uA to 0.64 uA at tt. The mid-scale pixel drew 1.764 uW on the analog rail and 3.504 uW in all at tt (same deck), and the 10 V/us ramp at ff_hot decided 38 ns after its crossing, as before the sample. The latched power-up sense above was also tried toward this target.
+
+Latch firing at the release on steep ramps
+   Copies of the model bench's ramp deck at ff_hot fired the latch at the reset's release, about 40 ns after it and before the crossing, for input slopes of 12, 16 and 32 V/us, with and without the bias sample. Such slopes belong to codes below about 6, where the code then reads 1 or 2. No bench judges them. The transfer bench's brightest pixel (code 16) falls at about 3.7 V/us and the model bench's steepest ramp is 8 V/us.
+
 Counter
 -------
 
@@ -172,3 +199,9 @@ Timestep too small in the coincidence run
 
 Timestep too small at vref in the mid-scale run at ff, 0 C
    Once the mid-scale light converted at code 128, ``make crossings`` stopped the mid-scale run at ff, 3.6 V, 0 C at 6.06 us, as the converting pixel decided, with "Timestep too small ... trouble with node vref" (comparator, reset switch and bias mirror extracted). The other five crossings ran through. Copies of the stopped deck cut at 6.3 us were run with one change each: the reference resistor with self-heating off, an ideal 1 kohm resistor in its place, an ideal 200 fF capacitor in place of the column line's cap_cmim, trapezoidal integration, and the calibration pixel and step replica left out. Each ran through, and the unchanged copy stopped at the same instant. A copy that saved every node up to 6.0597 us showed dec at 0.35 V and en_b at 0.68 V, both rising at about 1 V/ns, and nothing beyond the rails. No single device or setting is shown to cause the stop, since any change to the deck moves the time steps. A whole copy with trapezoidal integration ran the 20 us through and converted within 0.17 LSB. Note that the transfer deck's breakpoints every 250 ns fell on the clock's own edges while the clock was in that deck, so they added no time point of their own there and acted on the run only as one more such change. The case stays listed as not measured.
+
+Operating point of the mid-scale deck with the bias sample
+   Once the comparator sampled its bias, the mid-scale deck (with the counter at transistors) found no operating point: dynamic and true gmin stepping, source stepping and the transient fallback all failed, with every node at NaN. Copies of the deck converged with the counter left out, with the comparator's schematic in place of its extracted netlist, with rshunt = 1e10 and with the KLU solver in place of ngspice's default SPARSE here, and failed with gmin = 1e-10, with 200 gmin and source steps and with rst_n low from the start. With gmin = 1e-11, with larger iteration limits and with nodesets on vbp and the held biases, gmin and source stepping failed as well, and those runs were stopped during the transient fallback. The deck now sets KLU (``.option klu``), which leaves the circuit alone. KLU is not used in the noise bench, where it breaks .noise.
+
+Timestep too small at vref in the column decks
+   The new column decks stopped with "Timestep too small ... trouble with node vref" at a judged or neighbour's decision in seven of nine runs at tt with the comparator's schematic, and in one of ten with its extracted netlist (SPARSE solver, 1 ns step ceiling, 250 ns breakpoints). A copy of the 16-pixel deck that stopped at 9.52 us (the judged pixel's first decision at code 240, all neighbours dark) was cut to 10 us and stopped at the same instant every time, while the same deck with 1, 2, 4 or 8 pixels ran through. The run was halted with ``stop after 10280`` (9.519 us, before the failing step, on the same time points) and resumed with one option changed: it stopped again unchanged, with itl4 = 100, with vntol = 1e-5 and with gmin = 1e-11, and ran through with reltol = 5e-5, abstol = 1e-12, chgtol = 1e-13 or trapezoidal integration, each of which also changes the step control. Whole copies ran through with an ideal 1 kohm resistor or a biased rsil in the reference, self-heating off, no breakpoints, and four small changes of the judged light with the rsil or an ideal resistor. KLU ran the stopped deck through. The cause is not shown by these runs, since every change that let the run through also moved its time steps. The column decks now set KLU, and the runs with it are listed in the column's own document.
