@@ -10,19 +10,13 @@ import math
 import os
 import sys
 
-from conversion import BenchError
+from conversion import BenchError, need
 from figures import FigureError, read_figures
 
 DARK = -1
 SPREAD = -2
 # a neighbour's decision must fall inside its frame, which ends 1 us before the next t0
 WINDOW = 9e-6
-
-
-def need(figures, name):
-    if name not in figures:
-        raise BenchError(f"missing figure {name}")
-    return figures[name]
 
 
 def case_name(lead, after_lit):

@@ -124,7 +124,6 @@ xfeed12 column_feed column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng
 
 .save v(clk) v(vbp) v(pd) v(pd_held) v(pd_cal) v(dec) v(dec_held) v(dec_step)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-.save v(column_vbs1) v(xmirror.boost) v(xmirror.sense) v(xpixel.xcomparator.vbs) v(xpixel_held.xcomparator.vbs)
 .tran 1n {10u*settled_frame}
 
 .control

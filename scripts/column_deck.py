@@ -98,18 +98,14 @@ def deck(code, frames):
     ]
     times = [crossing_times(frame, code) for frame in frames]
     for position, neighbour in enumerate(NEIGHBOURS):
-        points = ["0 0"]
-        level = "0"
-        for index, frame_times in enumerate(times):
-            crossing = frame_times[position]
-            new = "0" if crossing is None else f"{{c_pixel*swing/{crossing:.6g}}}"
-            if index and new != level:
+        levels = ["0" if frame_times[position] is None else f"{{c_pixel*swing/{frame_times[position]:.6g}}}"
+                  for frame_times in times]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
                 switch = FIRST_T0 + FRAME * index - 0.5e-6
-                points.append(f"{switch:.6g} {level}")
-                points.append(f"{switch + 0.1e-6:.6g} {new}")
-            elif not index:
-                points = [f"0 {new}"]
-            level = new
+                points.append(f"{switch:.6g} {levels[index - 1]}")
+                points.append(f"{switch + 0.1e-6:.6g} {levels[index]}")
         lines += [
             f"xpixel{neighbour} pd{neighbour} rst_b vref vbp dec{neighbour} vdda_pixel vdd_pixel_logic 0 pixel",
             f"xdiode{neighbour} pd{neighbour} 0 photodiode iph=0",
