@@ -102,6 +102,8 @@ def view_of(config, spec):
     name = spec["name"]
     if name == "model_agreement":
         return "model against the extracted core"
+    if name == "noise_stretch":
+        return "preamp schematic, bias mirror extracted"
     if name.startswith("logic_"):
         return "RTL and gate netlist in Icarus"
     if name.startswith("flow_"):

@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The commits after it change documents and signoff/pending only (a new row for the column's full set and new text in the reasons of three rows). doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench but noise, which runs the preamp's schematic, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The commits after it change documents and signoff/pending only (a new row for the column's full set and new text in the reasons of three rows). doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
