@@ -109,61 +109,75 @@ def pixels(figures, replayed):
     return c_pd, sorted(converted, key=lambda entry: entry["iph"])
 
 
+# the pixels of the startup bench, with the t0 of each one's first frame; the judged pixels are under
+# the power-on reset, and short_reset has only its 1 us reset before its first frame
+STARTUP_JUDGED = ("mid", "bright")
+STARTUP_FIRST_T0 = {"mid": "t0_first", "bright": "t0_first", "short_reset": "t0_short_reset"}
+COSIMULATED = "mid"
+
+
+def replay_all(t0, decisions, image=REPLAY):
+    # decisions of any number of counters, five at a time; a short batch repeats its first
+    names = list(decisions)
+    codes = {}
+    for start in range(0, len(names), len(REPLAYED)):
+        batch = names[start:start + len(REPLAYED)]
+        batch += [batch[0]] * (len(REPLAYED) - len(batch))
+        replayed = replay(t0, {slot: decisions[name] for slot, name in zip(REPLAYED, batch)}, image)
+        for slot, name in zip(REPLAYED, batch):
+            codes[name] = replayed[slot]
+    return codes
+
+
 def startup(figures, image=REPLAY):
     vref = need(figures, "vref")
     vdd_logic = need(figures, "vdd_logic")
-    t0_first = need(figures, "t0_first")
     t0_settled = need(figures, "t0_settled")
     t_step = need(figures, "td_step")
-    if t0_settled <= t0_first:
-        raise BenchError("settled frame does not follow the first frame")
+    first_t0 = {name: need(figures, t0) for name, t0 in STARTUP_FIRST_T0.items()}
+    if max(first_t0.values()) >= t0_settled:
+        raise BenchError("settled frame does not follow the first frames")
     c_pd = capacitance(need(figures, "iph_cal"), need(figures, "tcross_cal"),
                        t0_settled, need(figures, "vrst_cal"), vref)
 
     # a pixel that decides only after its window reads 255, as the counter holds a full count
     window = (1 << BITS) * LSB
-    for frame, t0 in (("first", t0_first), ("settled", t0_settled)):
-        inside = need(figures, f"tdec_held_{frame}") < t0 + window
-        if inside and need(figures, f"dec_held_{frame}") < 0.7 * vdd_logic:
-            raise BenchError(f"dec of the held pixel fell again before the end of the {frame} window")
+    frames = {}
+    for name, t0 in first_t0.items():
+        for frame, frame_t0 in (("first", t0), ("settled", t0_settled)):
+            decision = need(figures, f"tdec_{name}_{frame}")
+            if decision <= frame_t0:
+                raise BenchError(f"tdec_{name}_{frame} is not after its frame's t0")
+            if name != COSIMULATED and decision < frame_t0 + window \
+                    and need(figures, f"dec_{name}_{frame}") < 0.7 * vdd_logic:
+                raise BenchError(f"dec of the {name} pixel fell again before the end of the {frame} window")
+            frames[(name, frame)] = decision - frame_t0
 
-    # settled decisions are moved into the first frame, whose clock has the same phase
-    def in_first_frame(name, t0):
-        decision = need(figures, name)
-        if decision <= t0:
-            raise BenchError(f"{name} is not after its frame's t0")
-        return t0_first + decision - t0
+    # every decision is moved into the frame of t0_first, whose clock has the same phase
+    t0_first = first_t0[COSIMULATED]
+    codes = replay_all(t0_first, {key: t0_first + delay for key, delay in frames.items()}, image)
 
-    held_first = in_first_frame("tdec_held_first", t0_first)
-    # the replay image has five counters; the fifth repeats the first
-    codes = replay(t0_first, {"1": held_first,
-                              "2": in_first_frame("tdec_held_settled", t0_settled),
-                              "3": in_first_frame("tdec_following_first", t0_first),
-                              "4": in_first_frame("tdec_following_settled", t0_settled),
-                              "5": held_first}, image)
-
-    following = {frame: decode([need(figures, f"bit{position}_{frame}") for position in range(BITS)], vdd_logic)
-                 for frame in ("first", "settled")}
     # a decision on a clock edge may count once more on the buffered clock than in the replay
-    for frame, slot in (("first", "3"), ("settled", "4")):
-        if abs(codes[slot] - following[frame]) > 1:
-            raise BenchError(f"replayed code {codes[slot]} disagrees with the co-simulated "
-                             f"{following[frame]} in the {frame} frame")
-    read = {"following": following, "held": {"first": codes["1"], "settled": codes["2"]}}
+    for frame in ("first", "settled"):
+        counted = decode([need(figures, f"bit{position}_{frame}") for position in range(BITS)], vdd_logic)
+        if abs(codes[(COSIMULATED, frame)] - counted) > 1:
+            raise BenchError(f"replayed code {codes[(COSIMULATED, frame)]} disagrees with the co-simulated "
+                             f"{counted} in the {frame} frame")
+        codes[(COSIMULATED, frame)] = counted
 
     out = {"c_pd_ff": c_pd * 1e15}
     errors = {}
-    for name, code in read.items():
+    for name in STARTUP_FIRST_T0:
         i_ph = need(figures, f"iph_{name}")
         if i_ph <= 0:
             raise BenchError(f"photocurrent of the {name} pixel is not positive")
         expected = expected_code(c_pd, need(figures, f"vrst_{name}"), vref, i_ph, t_step)
-        errors[name] = abs(code["first"] - expected)
-        out[f"first_code_{name}"] = code["first"]
-        out[f"settled_code_{name}"] = code["settled"]
+        errors[name] = abs(codes[(name, "first")] - expected)
+        out[f"first_code_{name}"] = codes[(name, "first")]
+        out[f"settled_code_{name}"] = codes[(name, "settled")]
         out[f"expected_code_{name}"] = expected
         out[f"code_error_{name}_lsb"] = errors[name]
-    out["code_error_lsb"] = max(errors.values())
+    out["code_error_lsb"] = max(errors[name] for name in STARTUP_JUDGED)
     for frame in ("first", "settled"):
         out[f"vbp_{frame}_v"] = need(figures, f"vbp_{frame}")
     return out

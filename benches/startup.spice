@@ -9,9 +9,10 @@ needle-pixel first conversion after both rails ramp up from zero
 .include frame.spice
 .include counter_cosim.spice
 
-* mid-scale at every cap corner and supply, as in the transfer bench
+* mid-scale and the transfer bench's brightest light (code 16), at every cap corner and supply
 .param swing={vdd-vref_level}
-.param iph_pixel={50.3n*c_photodiode/110f*swing/1.8} iph_calibration=60n
+.param iph_mid={50.3n*c_photodiode/110f*swing/1.8} iph_bright={455n*c_pixel/110f*swing/1.8}
+.param iph_calibration=60n
 
 * The expected code takes C, the reset levels and the step delay from a later frame, because a
 * calibration pixel that starts up with the pixels shares their first-frame error. With a dark
@@ -34,35 +35,40 @@ iref vdda_mirror iref 50n
 xmirror iref vbp vdda_mirror 0 bias_mirror
 
 * row drivers
-* rst_b_held is low from power-up to the first frame's release, then from 1 us to 2 us of each frame
-vrst_b_held rst_b_held_source 0 pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
-xrst_b_held rst_b_held_source rst_b_held 0 rsil w=0.5u l=71u
-* rst_b_following adds the rail's ramp until the first frame's reset
-vrst_b_ramp rst_b_following_source rst_b_held_source pwl(0 0 1u {vdd} 1.001u 0)
+* rst_b_hold is the power-on reset: low from power-up until the t0 of the second frame, 11 us
+* after the rails reach their level, then from 1 us to 2 us of each frame
+vrst_b_hold rst_b_hold_source 0 pulse(0 {vdd} 12u 1n 1n 8.999u 10u)
+xrst_b_hold rst_b_hold_source rst_b_hold 0 rsil w=0.5u l=71u
+* rst_b_following rises with the rail and gives the first frame only its 1 us reset
+vrst_b_frames rst_b_frames_source 0 pulse(0 {vdd} 2u 1n 1n 8.999u 10u)
+vrst_b_ramp rst_b_following_source rst_b_frames_source pwl(0 0 1u {vdd} 1.001u 0)
 xrst_b_following rst_b_following_source rst_b_following 0 rsil w=0.5u l=71u
-* The clock runs only through the first and the settled frame, on the phase of every frame,
-* because its edges set most of the run time and only those two windows are read.
-vclock_first clock_source clock_settled pulse(0 {vdd_logic} 1.015525u 0.2n 0.2n 15.425n 31.25n 290)
+* The clock runs only through the first frames (t0 at 2 us and 12 us) and the settled frame, on
+* the phase of every frame, because its edges set most of the run time and only those windows are read.
+vclock_first clock_source clock_settled pulse(0 {vdd_logic} 1.015525u 0.2n 0.2n 15.425n 31.25n 610)
 vclock_settled clock_settled 0 pulse(0 {vdd_logic} {t0_settled-0.984475u} 0.2n 0.2n 15.425n 31.25n 290)
-* rst_n is low from power-up
-vrst_n rst_n_source 0 pulse(0 {vdd_logic} 2.0078125u 0.5n 0.5n 8.9916875u 10u)
+* rst_n is low from power-up to a quarter period after the power-on reset's t0
+vrst_n rst_n_source 0 pulse(0 {vdd_logic} 12.0078125u 0.5n 0.5n 8.9916875u 10u)
 xclock clk clock_source vbench 0 sg13g2_buf_1
 xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1
 
-* pixel with rst_b following the rail, its counter co-simulated
-xpixel pd rst_b_following vref vbp dec vdda_pixel vdd_shifter 0 pixel
-xdiode pd 0 photodiode iph={iph_pixel}
-xload gate dec vdd_counter vdd_counter 0 sg13g2_and2_1
-xcounter clk rst_n dec code0 code1 code2 code3 code4 code5 code6 code7 vdd_counter 0 counter_cosim
+* mid-scale pixel under the power-on reset, its counter co-simulated
+xmid pd_mid rst_b_hold vref vbp dec_mid vdda_pixel vdd_shifter 0 pixel
+xmid_diode pd_mid 0 photodiode iph={iph_mid}
+xmid_load gate_mid dec_mid vdd_counter vdd_counter 0 sg13g2_and2_1
+xcounter clk rst_n dec_mid code0 code1 code2 code3 code4 code5 code6 code7 vdd_counter 0 counter_cosim
 
-* pixel with rst_b held low, its counter replayed in icarus from the decision times, because
-* one ngspice run can hold one co-simulated counter only
-xpixel_held pd_held rst_b_held vref vbp dec_held vdda_pixel vdd_shifter 0 pixel
-xdiode_held pd_held 0 photodiode iph={iph_pixel}
-xload_held gate_held dec_held vdd_counter vdd_counter 0 sg13g2_and2_1
+* bright pixels, under the power-on reset and with the short first reset, their counters replayed
+* in icarus from the decision times, because one ngspice run can hold one co-simulated counter only
+xbright pd_bright rst_b_hold vref vbp dec_bright vdda_pixel vdd_shifter 0 pixel
+xbright_diode pd_bright 0 photodiode iph={iph_bright}
+xbright_load gate_bright dec_bright vdd_counter vdd_counter 0 sg13g2_and2_1
+xshort pd_short rst_b_following vref vbp dec_short vdda_pixel vdd_shifter 0 pixel
+xshort_diode pd_short 0 photodiode iph={iph_bright}
+xshort_load gate_short dec_short vdd_counter vdd_counter 0 sg13g2_and2_1
 
 * calibration pixel and step replica, both read in the settled frame
-xcal_pixel pd_cal rst_b_following vref vbp dec_cal vdda_spare vbench 0 pixel
+xcal_pixel pd_cal rst_b_hold vref vbp dec_cal vdda_spare vbench 0 pixel
 xcal_diode pd_cal 0 photodiode iph={iph_calibration}
 xcal_load cal_gate dec_cal vbench vbench 0 sg13g2_and2_1
 xstep vref vbp dec_step vdda_spare vbench vbench 0 step_replica tstep={t0_settled+3u}
@@ -113,7 +119,8 @@ xfeed10 column_feed column_vbs10 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng
 xfeed11 column_feed column_vbs11 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
 xfeed12 column_feed column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng=2
 
-.csparam iph_pixel={iph_pixel}
+.csparam current_mid={iph_mid}
+.csparam current_bright={iph_bright}
 .csparam iph_calibration={iph_calibration}
 .csparam vref_level={vref_level}
 .csparam vdd_digital={vdd_logic}
@@ -122,7 +129,7 @@ xfeed12 column_feed column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng
 .csparam step_time={t0_settled+3u+0.5n}
 .csparam step_from={t0_settled+2u}
 
-.save v(clk) v(vbp) v(pd) v(pd_held) v(pd_cal) v(dec) v(dec_held) v(dec_step)
+.save v(clk) v(vbp) v(pd_mid) v(pd_bright) v(pd_short) v(pd_cal) v(dec_mid) v(dec_bright) v(dec_short) v(dec_step)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .tran 1n {10u*settled_frame}
 
@@ -130,7 +137,8 @@ xfeed12 column_feed column_vbs12 vdda_spare vdda_spare sg13_hv_pmos w=2u l=4u ng
 run
 
 * each frame starts at the clock fall that ends its reset
-meas tran t0_first when v(clk)=$&half_logic fall=1 from=1.99u > /dev/null
+meas tran t0_short_reset when v(clk)=$&half_logic fall=1 from=1.99u > /dev/null
+meas tran t0_first when v(clk)=$&half_logic fall=1 from=11.99u > /dev/null
 meas tran t0_settled when v(clk)=$&half_logic fall=1 from=$&settled_from > /dev/null
 let read_first = t0_first + 7.995u
 let read_settled = t0_settled + 7.995u
@@ -146,14 +154,14 @@ let vref = $&vref_level
 let vdd_logic = $&vdd_digital
 let iph_cal = $&iph_calibration
 print vref > conversion.txt
-print vdd_logic t0_first t0_settled td_step iph_cal vrst_cal tcross_cal vbp_first vbp_settled >> conversion.txt
+print vdd_logic t0_short_reset t0_first t0_settled td_step iph_cal vrst_cal tcross_cal vbp_first vbp_settled >> conversion.txt
 
-* pixel following the rail: counter bits at the end of each window, and decisions for the replay check
-meas tran vrst_following find v(pd) at=t0_settled > /dev/null
-meas tran tdec_following_first when v(dec)=$&half_logic rise=1 from=t0_first > /dev/null
-meas tran tdec_following_settled when v(dec)=$&half_logic rise=1 from=t0_settled > /dev/null
-let iph_following = $&iph_pixel
-print iph_following vrst_following tdec_following_first tdec_following_settled >> conversion.txt
+* mid-scale pixel: counter bits at the end of each window, and decisions for the replay check
+meas tran vrst_mid find v(pd_mid) at=t0_settled > /dev/null
+meas tran tdec_mid_first when v(dec_mid)=$&half_logic rise=1 from=t0_first > /dev/null
+meas tran tdec_mid_settled when v(dec_mid)=$&half_logic rise=1 from=t0_settled > /dev/null
+let iph_mid = $&current_mid
+print iph_mid vrst_mid tdec_mid_first tdec_mid_settled >> conversion.txt
 meas tran bit0_first find v(code0) at=read_first > /dev/null
 meas tran bit1_first find v(code1) at=read_first > /dev/null
 meas tran bit2_first find v(code2) at=read_first > /dev/null
@@ -173,14 +181,22 @@ meas tran bit6_settled find v(code6) at=read_settled > /dev/null
 meas tran bit7_settled find v(code7) at=read_settled > /dev/null
 print bit0_settled bit1_settled bit2_settled bit3_settled bit4_settled bit5_settled bit6_settled bit7_settled >> conversion.txt
 
-* held pixel: decisions, and dec at the end of each window, since the replay assumes it stays high
-* once risen; the search runs past the window, and a later decision reads 255
-meas tran vrst_held find v(pd_held) at=t0_settled > /dev/null
-meas tran tdec_held_first when v(dec_held)=$&half_logic rise=1 from=t0_first > /dev/null
-meas tran tdec_held_settled when v(dec_held)=$&half_logic rise=1 from=t0_settled > /dev/null
-meas tran dec_held_first find v(dec_held) at=read_first > /dev/null
-meas tran dec_held_settled find v(dec_held) at=read_settled > /dev/null
-let iph_held = $&iph_pixel
-print iph_held vrst_held tdec_held_first tdec_held_settled dec_held_first dec_held_settled >> conversion.txt
+* replayed pixels: decisions, and dec at the end of each window, since the replay assumes it stays
+* high once risen; the search runs past the window, and a later decision reads 255
+let iph_bright = $&current_bright
+meas tran vrst_bright find v(pd_bright) at=t0_settled > /dev/null
+meas tran tdec_bright_first when v(dec_bright)=$&half_logic rise=1 from=t0_first > /dev/null
+meas tran tdec_bright_settled when v(dec_bright)=$&half_logic rise=1 from=t0_settled > /dev/null
+meas tran dec_bright_first find v(dec_bright) at=read_first > /dev/null
+meas tran dec_bright_settled find v(dec_bright) at=read_settled > /dev/null
+print iph_bright vrst_bright tdec_bright_first tdec_bright_settled dec_bright_first dec_bright_settled >> conversion.txt
+let read_short_reset = t0_short_reset + 7.995u
+let iph_short_reset = $&current_bright
+meas tran vrst_short_reset find v(pd_short) at=t0_settled > /dev/null
+meas tran tdec_short_reset_first when v(dec_short)=$&half_logic rise=1 from=t0_short_reset > /dev/null
+meas tran tdec_short_reset_settled when v(dec_short)=$&half_logic rise=1 from=t0_settled > /dev/null
+meas tran dec_short_reset_first find v(dec_short) at=read_short_reset > /dev/null
+meas tran dec_short_reset_settled find v(dec_short) at=read_settled > /dev/null
+print iph_short_reset vrst_short_reset tdec_short_reset_first tdec_short_reset_settled dec_short_reset_first dec_short_reset_settled >> conversion.txt
 .endc
 .end

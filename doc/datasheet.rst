@@ -138,6 +138,8 @@ Frame timing
 
 The code is (t_int + t_d) / 31.25 ns, with t_int = C (V_rst - vref) / I_ph and t_d the comparator's delay (about 55 to 61 ns after a 10 mV step). A dark pixel reads 255 and never wraps. Because a decision needs t_d after t0, light alone reaches no code below 1 at tt (the logic testbench prints this floor from the model's fastest delay). A decision on a clock edge costs at most one count, and the coincidence run found none lost.
 
+After power-up, rst_b and rst_n must be held low until at least 11 us after both rails are in range, and released at a t0 as in every frame, so the first frame that converts follows one whole frame in reset and then its own 1 us reset. Each latch's feed capacitor (cfeed, 200 fF) starts at 0 V and charges only while its latch is armed, and the hold gives it that time. A first frame released after only its 1 us reset converts bright light high and fails the start-up row. In the startup bench such a pixel read code 23 against a computed 15.26 at ss_cold (7.74 LSB, figure code_error_short_reset_lsb, `signoff sim` of the startup bench on the extracted core). The startup bench ramps both rails from 0 V in 1 us, holds its judged pixels in reset until the t0 at 12 us, and judges their first conversion at mid-scale and at code 16.
+
 Results
 -------
 

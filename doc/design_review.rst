@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading it against the specification
      - Reset could not re-arm a latch that woke decided-looking with rst_b held low.
      - serious
      - Fixed. The re-arm pulls out high from any state, which turns the keeper off, the tail on and n1 low.
-     - startup, whose held pixel is in reset through the ramp (first frame 141 against 142 settled at tt).
+     - startup, whose judged pixels are in reset through the ramp and the power-on reset (first frame within 1.26 LSB at every corner).
    * - 21
      - The startup bench took C from a calibration pixel that shared the first frame's error.
      - serious
@@ -217,3 +217,8 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - No buffer was added, so no stability row applies.
      - pixel_power (midscale).
+   * - 45
+     - After only the 1 us reset, code 16 reads 22 (settled 15) at ss_cold, as cfeed charges only while armed.
+     - serious
+     - The datasheet's power-on reset holds rst_b and rst_n low 11 us after the rails rise.
+     - startup.

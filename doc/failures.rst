@@ -93,6 +93,9 @@ Operating point with the column reference
 First frame after power-up
    The rails' ramp left vbp near vdda, and the mirror's 50 nA into a column's gates brings it down at about 35 mV/us, so neither pixel decided in the first frame (startup bench with vbp loaded as by 16 pixels, code 255 against 142 at tt). The bias mirror now carries a pull-down (m4 to m8) that acts while a copy of its diode carries less than half its current. The first frame read 141 against a settled 142 at tt, 137 against 138 at ss_cold and 147 against 148 at ff_hot.
 
+Bright first frame after power-up
+   A pixel at the transfer bench's brightest light (code 16) was added to the startup bench with the power-up order of that time, and its first conversion missed the start-up row at ss_cold (signoff sim startup at tt, ss_cold and ff_hot, comparator, reset switch and bias mirror extracted). With rst_b following the rail and a first reset from 1 us to 2 us it read 22 against a settled 15 and a computed 15.19 (6.81 LSB), and with rst_b low from power-up to the first t0 at 2 us it read 20 (4.80 LSB). At tt the two read 16 and 15 against 15.43, and at ff_hot 15 and 15 against 15.97. cfeed starts at 0 V and m20 charges it through m26 only while the latch is armed. At the first t0 it held 0.76 V and 0.83 V at ss_cold (0.90 V and 1.05 V at tt, 1.20 V and 1.35 V at ff_hot) against 2.34 V, 2.11 V and 1.82 V once settled. M7 draws its trip current from feed, so a decision due about 0.5 us after t0 comes late, while at mid-scale feed has charged before the decision and the bench's two mid-scale pixels read within 0.73 LSB at ss_cold in the same run. No circuit was changed. The datasheet now asks for a power-on reset, with rst_b and rst_n held low until at least 11 us after both rails are in range, and the startup bench holds its judged pixels in reset until the t0 at 12 us. Under that hold the code-16 pixel read 15, 14 and 15 against 15.52, 15.26 and 16.06, and the mid-scale pixel 143, 140 and 149 against 143.43, 139.80 and 149.08, at tt, ss_cold and ff_hot (1.26 LSB at worst). The bright pixel with only the 1 us first reset stays in the bench, where it read 16, 23 and 15 (7.74 LSB at ss_cold).
+
 Rail excursions at the reset edges
    The whole-frame device-voltage figure found n1 coupled to 3.696 V at the reset's fall and out at 3.667 V at its rise at ff_hot (vdda 3.6 V), against 3.63 V. Three attempts are recorded. (1) m13 narrow and long (0.15 um by 5 um): its channel coupled the rst_b edge into out, 3.81 V. (2) weak bleeders on the m10 and m12 sources, so that they follow n1 down instead of holding 1.8 V: 3.79 to 3.84 V, out dipping to -0.24 V as m18 turned off. (3) two slow inverters with small switches behind long limiters between rst_b and m13, m18 and m24, so the latch sees edges of about 30 ns: 3.648 V at ff_hot (n1 at the re-arm), 3.39 V at tt, 3.13 V at ss_cold. (4) on the drawn comparator (idle bench, extracted): the second slow inverter still switched rearm_b in about 3 ns at ff_hot, because its gain sharpened the slow edge on reset, and n1 falling at the re-arm kicked the weakly held rearm_b to -0.11 V (3.713 V across m42). The cap moved from reset to rearm_b (crearm, 5 um by 5 um), which gave 3.643 V at ff_hot, 3.645 V with vdd_logic 1.08 V, 3.35 V at tt and 3.05 V at ss_cold. The worst pair is now m45, the limiter of m41, whose drain the 1 ns rst_b edge pulls to -43 mV through m41's gate while its own gate sits on vdda. The row stays pending with that figure.
 
@@ -189,10 +192,10 @@ Timestep too small at the decision
    With the bias mirror extracted, the offset run stopped with 'timestep too small' at node iref in 4 of 90 mismatch runs, and changed latch sizes stopped the decision run at tt (node iref) and the idle run at ss_cold (node vref). The simulator's absolute current tolerance was 1 pA, near the nA currents of the reference branch. An abstol of 1e-14 let those runs complete, but the whole run with the drawn comparator then stopped at node vref in the mid-scale run at tt and the transfer run at ss_cold, and ``make crossings`` in the idle run at ff, 0 C, 3.0 V with vdd_logic 1.08 V. An ideal resistor in place of the reference's rsil let the idle case pass, so the kit resistor's model takes part. With abstol = 1e-13 the decision, idle, mid-scale and transfer cases that had stopped all completed (reltol 5e-5 did as well, more slowly), and abstol = 1e-13 is now set for every configuration. The next whole run still stopped at vref, in the transfer run at tt. The rsil model has a thermal node that floats while self-heating is off (sw_et = 0), held only by the simulator's 1 Tohm shunt. The reference's rsil now runs with self-heating on, which ties that node through the model's thermal resistance, and the idle case that had stopped then completed. The transfer run at tt still stopped at vref at 6.0 us in the whole run (clean clone, extracted comparator), as pixel 3 decided 4 ns after its ramp replica. The same stop came at the same instant with itl4 at 40 and 100 and with an ideal 200 fF capacitor in place of the column line's cap_cmim, so neither the iteration limit nor the MIM capacitor's 55 mohm series resistor is the cause. The node named is the first unsettled node in ngspice's order, and vref comes early in it, so the stop may lie in any device of the deciding comparator. A 5 ns step ceiling, a 2 ns ceiling, reltol 5e-5 and trapezoidal integration each let the tt run complete, but the 5 ns ceiling then stopped ss_cold and ff_hot at vref. The transfer run now holds the step to 1 ns with breakpoints every 250 ns, as the column bench does, and with the replicas' reset below it completed at all three corners (signoff sim transfer, extracted comparator: 0.88, 0.76 and 0.44 LSB at tt, ss_cold and ff_hot). The cause inside the comparator was not found, so a later change of the deck can stop it again.
 
 Reset held low through power-up
-   With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. m17 is gone, and m13 behind its limiter m13b now pulls out high whenever rst_b is low, whatever the latch holds. The startup bench carries a pixel with rst_b held low through the ramp beside one whose rst_b follows the rail, and both convert at every corner.
+   With the same change applied to the replicas, the startup run at ff_hot failed: the step replica, held in reset while the rails ramped, decided at the reset's release at 2 us instead of after its step at 5 us. During reset M18 cuts M10, so out rises as soon as M9 conducts at all, and M17 then stops the re-arm. At power-up n1 was still at 2.4 V and the stage at 1.83 V when out rose, because vbp was still settling (3.34 V at 1 us, 3.17 V at 2 us) and the preamp tail carried little current. At the release M10 pulled out down and the latch fired. With rst_b following the rail (the startup bench) the latch decides during the ramp and the reset re-arms it, and the first conversion is within 0.1 LSB at ff_hot. The fix must re-arm the latch from any state it wakes in, not only from a decision. m17 is gone, and m13 behind its limiter m13b now pulls out high whenever rst_b is low, whatever the latch holds. The startup bench then carried a mid-scale pixel with rst_b held low through the ramp beside one whose rst_b followed the rail, and both converted at every corner.
 
 Replicas that started decided
-   The step and ramp replicas of the conversion benches started with rst_b high, and the operating point found them decided, with en_b high and cfeed empty. Their reset from 1 us to 2 us re-armed them, but m20 charges cfeed on 100 nA less what the trip replica draws, and at ss_cold cfeed stood at 0.65 V at 2 us and 2.03 V at 5 us against 2.26 V in a pixel. The transfer run's step replica then took 94.5 ns at ss_cold against 53.9 ns on the decision bench, ramp replica 5 decided 957 ns after its crossing, and transfer_accuracy read 1.85 LSB there. The replicas now start in reset from 0 to 2 us as the pixels do, and the step took its usual time (transfer at ss_cold 0.76 LSB, ramp error 0.43 LSB). After a real power-up cfeed charges from 0 V in the same way, which the startup bench's first frame includes.
+   The step and ramp replicas of the conversion benches started with rst_b high, and the operating point found them decided, with en_b high and cfeed empty. Their reset from 1 us to 2 us re-armed them, but m20 charges cfeed on 100 nA less what the trip replica draws, and at ss_cold cfeed stood at 0.65 V at 2 us and 2.03 V at 5 us against 2.26 V in a pixel. The transfer run's step replica then took 94.5 ns at ss_cold against 53.9 ns on the decision bench, ramp replica 5 decided 957 ns after its crossing, and transfer_accuracy read 1.85 LSB there. The replicas now start in reset from 0 to 2 us as the pixels do, and the step took its usual time (transfer at ss_cold 0.76 LSB, ramp error 0.43 LSB). After a real power-up cfeed charges from 0 V in the same way, which the power-on reset covers (bright first frame after power-up, above).
 
 Timestep too small in the coincidence run
    The coincidence deck (nine counters at transistors, dec swept across one clock edge) stopped at the second clock edge with 'timestep too small' (vbench#branch) when its step was held to 10 ps. With ceilings of 5 ps, 20 ps, 50 ps and 0.2 ns it ran through, and the deck now uses 0.2 ns. The sweep first ran from -100 ps to +100 ps about the edge, but at ss_cold only its last point came after the count changed, so it now runs from -75 ps to +125 ps in 25 ps steps.

@@ -139,65 +139,81 @@ def test_no_file_fails(tmp_path):
     assert run.returncode != 0
 
 
-def startup_figures(following=(132, 130), held=(127, 130)):
-    # calibration crosses 4 us after the settled t0, so C is 100 fF and every pixel expects 130
-    figures = {"vref": 1.5, "vdd_logic": 1.2, "t0_first": 2e-6, "t0_settled": 42e-6, "td_step": 62.5e-9,
-               "iph_cal": 45e-9, "vrst_cal": 3.3, "tcross_cal": 46e-6, "vbp_first": 3.2, "vbp_settled": 2.56}
-    for name, codes in (("following", following), ("held", held)):
-        figures[f"iph_{name}"] = 45e-9
+def startup_figures(mid=(132, 130), bright=(31, 34), short_reset=(58, 34)):
+    # calibration crosses 4 us after the settled t0, so C is 100 fF; 45 nA expects 130 and 180 nA 34
+    figures = {"vref": 1.5, "vdd_logic": 1.2, "t0_short_reset": 2e-6, "t0_first": 12e-6, "t0_settled": 42e-6,
+               "td_step": 62.5e-9, "iph_cal": 45e-9, "vrst_cal": 3.3, "tcross_cal": 46e-6,
+               "vbp_first": 3.2, "vbp_settled": 2.56}
+    first_t0 = {"mid": "t0_first", "bright": "t0_first", "short_reset": "t0_short_reset"}
+    for name, i_ph, codes in (("mid", 45e-9, mid), ("bright", 180e-9, bright), ("short_reset", 180e-9, short_reset)):
+        figures[f"iph_{name}"] = i_ph
         figures[f"vrst_{name}"] = 3.3
-        for frame, code in zip(("first", "settled"), codes):
+        for frame, t0, code in zip(("first", "settled"), (first_t0[name], "t0_settled"), codes):
             # 255 stands for a pixel that decides only in the next frame, with dec low at the window's end
             lsbs = 570.0 if code == 255 else code + 0.2
-            figures[f"tdec_{name}_{frame}"] = figures[f"t0_{frame}"] + lsbs * conversion.LSB
-            figures[f"dec_{name}_{frame}"] = 0.0 if code == 255 else 1.2
-    for frame, code in zip(("first", "settled"), following):
+            figures[f"tdec_{name}_{frame}"] = figures[t0] + lsbs * conversion.LSB
+            if name != "mid":
+                figures[f"dec_{name}_{frame}"] = 0.0 if code == 255 else 1.2
+    for frame, code in zip(("first", "settled"), mid):
         for name, volts in bits(code).items():
             figures[f"{name}_{frame}"] = volts
-    for frame in ("first", "settled"):
-        del figures[f"dec_following_{frame}"]
     return figures
 
 
 def test_startup_known_answer():
     out = conversion.report(startup_figures(), "startup")
     assert out["c_pd_ff"] == pytest.approx(100.0)
-    assert out["expected_code_following"] == pytest.approx(130.0)
-    assert out["expected_code_held"] == pytest.approx(130.0)
-    assert (out["first_code_following"], out["settled_code_following"]) == (132, 130)
-    assert (out["first_code_held"], out["settled_code_held"]) == (127, 130)
-    assert out["code_error_following_lsb"] == pytest.approx(2.0)
-    assert out["code_error_held_lsb"] == pytest.approx(3.0)
+    assert out["expected_code_mid"] == pytest.approx(130.0)
+    assert out["expected_code_bright"] == pytest.approx(34.0)
+    assert out["expected_code_short_reset"] == pytest.approx(34.0)
+    assert (out["first_code_mid"], out["settled_code_mid"]) == (132, 130)
+    assert (out["first_code_bright"], out["settled_code_bright"]) == (31, 34)
+    assert (out["first_code_short_reset"], out["settled_code_short_reset"]) == (58, 34)
+    assert out["code_error_mid_lsb"] == pytest.approx(2.0)
+    assert out["code_error_bright_lsb"] == pytest.approx(3.0)
+    assert out["code_error_short_reset_lsb"] == pytest.approx(24.0)
+    # the pixel with the short first reset is printed, not judged
     assert out["code_error_lsb"] == pytest.approx(3.0)
 
 
 def test_startup_worse_pixel_in_both_orders():
-    for following, held, worse in (((127, 130), (132, 130), "following"), ((132, 130), (127, 130), "held")):
-        out = conversion.report(startup_figures(following, held), "startup")
+    for mid, bright, worse in (((127, 130), (33, 34), "mid"), ((131, 130), (37, 34), "bright")):
+        out = conversion.report(startup_figures(mid, bright), "startup")
         assert out["code_error_lsb"] == pytest.approx(3.0)
         assert out[f"code_error_{worse}_lsb"] == pytest.approx(3.0)
 
 
 def test_startup_no_decision_in_first_window():
-    out = conversion.report(startup_figures(following=(255, 130), held=(255, 131)), "startup")
-    assert out["first_code_following"] == 255 and out["first_code_held"] == 255
-    assert out["settled_code_held"] == 131
-    assert out["code_error_lsb"] == pytest.approx(125.0)
+    out = conversion.report(startup_figures(mid=(255, 130), bright=(255, 35)), "startup")
+    assert out["first_code_mid"] == 255 and out["first_code_bright"] == 255
+    assert out["settled_code_bright"] == 35
+    assert out["code_error_lsb"] == pytest.approx(221.0)
 
 
 def test_startup_calibration_from_settled_frame():
-    # a crossing 250 ns later in the settled frame is 106.25 fF, so 138 codes are expected
+    # a crossing 250 ns later in the settled frame is 106.25 fF, so 138 and 36 codes are expected
     figures = startup_figures()
     figures["tcross_cal"] = 46.25e-6
-    assert conversion.report(figures, "startup")["expected_code_held"] == pytest.approx(138.0)
+    out = conversion.report(figures, "startup")
+    assert out["expected_code_mid"] == pytest.approx(138.0)
+    assert out["expected_code_bright"] == pytest.approx(36.0)
     # a crossing in the first frame lies before the settled t0
-    figures["tcross_cal"] = 6e-6
+    figures["tcross_cal"] = 16e-6
     with pytest.raises(conversion.BenchError):
         conversion.report(figures, "startup")
 
 
-@pytest.mark.parametrize("name", ["t0_settled", "tcross_cal", "vrst_held", "tdec_held_first",
-                                  "bit3_settled", "dec_held_first", "td_step"])
+def test_startup_short_reset_frame_from_its_own_t0():
+    # read against the power-on reset's t0, the decision would lie before its frame
+    figures = startup_figures()
+    figures["t0_short_reset"] = figures["t0_first"]
+    with pytest.raises(conversion.BenchError):
+        conversion.report(figures, "startup")
+
+
+@pytest.mark.parametrize("name", ["t0_settled", "t0_short_reset", "tcross_cal", "vrst_bright", "tdec_bright_first",
+                                  "tdec_short_reset_first", "iph_short_reset", "bit3_settled",
+                                  "dec_bright_first", "td_step"])
 def test_startup_missing_figure_fails(name):
     figures = startup_figures()
     del figures[name]
@@ -207,14 +223,15 @@ def test_startup_missing_figure_fails(name):
 
 def test_startup_replay_disagreeing_with_cosimulation_fails():
     figures = startup_figures()
-    figures["tdec_following_first"] = figures["t0_first"] + 140.2 * conversion.LSB
+    figures["tdec_mid_first"] = figures["t0_first"] + 140.2 * conversion.LSB
     with pytest.raises(conversion.BenchError):
         conversion.report(figures, "startup")
 
 
-def test_startup_held_dec_falling_fails():
+@pytest.mark.parametrize("name", ["dec_bright_first", "dec_short_reset_settled"])
+def test_startup_replayed_dec_falling_fails(name):
     figures = startup_figures()
-    figures["dec_held_first"] = 0.05
+    figures[name] = 0.05
     with pytest.raises(conversion.BenchError):
         conversion.report(figures, "startup")
 
@@ -230,6 +247,7 @@ def test_startup_cases_from_files(tmp_path):
         assert run.returncode == expected_rc, (name, run.stdout, run.stderr)
         if expected_rc == 0:
             printed = dict(line.split(" = ") for line in run.stdout.splitlines())
-            assert printed["first_code_held"] == "127"
-            assert printed["settled_code_following"] == "130"
+            assert printed["first_code_bright"] == "31"
+            assert printed["settled_code_mid"] == "130"
+            assert printed["first_code_short_reset"] == "58"
             assert float(printed["code_error_lsb"]) == pytest.approx(3.0)

@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench but noise, which runs the preamp's schematic, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The commits after it change documents and signoff/pending only (a new row for the column's full set and new text in the reasons of three rows). doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench but noise, which runs the preamp's schematic, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The startup bench has changed since (the power-on reset and a pixel at code 16), and its row's figure comes from `signoff sim signoff/needle_pixel.toml startup --corner tt,ss_cold,ff_hot` on this design, with the comparator, the reset switch and the bias mirror extracted. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The comparator, the reset switch and the bias mirror are simulated from their ex
 | crossing_peak_current | at most 5 uA | 2.76 uA | ss_cold | crossing |
 | offset_sigma (30 seeds) | at most 6 mV | 2.63 mV | tt | offset |
 | noise_stretch (stretch row, estimate from .noise) | at most 300 uV | 268 uV | tt | noise |
-| startup (first conversion after power-up, two pixels, vbp loaded by a column of 16) | at most 2 LSB | 1.00 LSB | ff_hot | startup |
+| startup (first conversion after power-up under the datasheet's power-on reset, mid-scale and code-16 light, vbp loaded by a column of 16) | at most 2 LSB | 1.26 LSB (code-16 pixel) | ss_cold | startup |
 | decision_after_crossing (own row) | at least 0 ns | 94.4 ns | ss_cold | crossing |
 | hv_device_voltage (own row, kit rating, strong light) | at most 3.3 V | 2.92 V (3.12 V with vdd_logic 1.08 V, 3.16 V also at 0 C) | ff_hot | idle |
 | hv_device_voltage_slow_high (own row, ss_cold at vdda 3.6 V) | at most 3.3 V | 3.27 V | ss_cold | idle |
@@ -98,6 +98,8 @@ On a fresh machine these two commands do all the set-up:
 make midscale    # builds the counter netlist and the layouts, and runs a mid-scale conversion at the typical corner
 make test        # builds and runs the project's own tests
 ```
+
+After power-up the pixels need the power-on reset that doc/datasheet.rst gives under Frame timing, with rst_b and rst_n held low for more than a frame before the first conversion. A first frame released after only its 1 us reset converts bright light high and fails the start-up row, because each latch's feed capacitor charges only while the latch is armed.
 
 `make signoff` runs the whole sign-off of every configuration in signoff/, as CI does with `bash .ci/run`, and `make datasheet` then rewrites the datasheet's table and plots (doc/datasheet.rst) from its run folders. `make crossings` runs the decision, idle, crossing and mid-scale benches at the crossings of the specification's ranges, outside CI, and doc/crossings.rst records the figures. `make column` runs the column's full set of cases (16 pixels on one mirror, the judged pixel at mid-scale and at code 240) at every corner, outside CI, and doc/column.rst records the figures. The column decks are typed out by scripts/column_deck.py (`make column-decks`).
 
