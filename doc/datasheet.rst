@@ -143,7 +143,7 @@ After power-up, rst_b and rst_n must be held low until at least 11 us after both
 Results
 -------
 
-Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), and `make datasheet` wrote the table and the plots from that run's folders. A clean-clone CI run of commit 87a4d46, which holds this design, printed the same figures. A row marked "not met" stands in signoff/pending with its reason.
+Every row of the specification and every row of the project's own is listed below, with its figure at each corner. The view is the netlist that the row was judged on. "extracted core" means that the comparator, the reset switch and the bias mirror come from their extracted layouts (Magic, capacitance only), while the level shifter, the pixel's top level, the bench photodiode and the counter come from their netlists. The figures come from a clean-clone CI run (`bash .ci/run`) of commit c636d6f, which holds the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128, the startup bench under its power-on reset), and the scripts of `make datasheet` wrote the table and the plots from that run's folders. Every row but startup has the same figures as the earlier `make signoff` run in the work tree. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 

@@ -15,7 +15,7 @@ needle-pixel is the in-pixel 8-bit digitizer of a digital-pixel image sensor on 
 
 ## Results
 
-The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench but noise, which runs the preamp's schematic, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The startup bench has changed since (the power-on reset and a pixel at code 16), and its row's figure comes from `signoff sim signoff/needle_pixel.toml startup --corner tt,ss_cold,ff_hot` on this design, with the comparator, the reset switch and the bias mirror extracted. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
+The comparator, the reset switch and the bias mirror are simulated from their extracted layouts (Magic, capacitance only) in every bench but noise, which runs the preamp's schematic, and the level shifter, the pixel's top level, the photodiode and the counter from their netlists. signoff's own table calls every row of signoff/needle_pixel.toml "schematic", because that configuration also holds those undrawn parts. Every figure below but the startup row's comes from one `make signoff` run in the work tree on the design that this text describes (each comparator sampling the column's vbp, the anti-blooming device at 4 um by 0.45 um, the mid-scale light at code 128), which took 66 min on four cores beside other simulations (`signoff run -j 4` for signoff/needle_pixel.toml, `-j 2` for the cells' configurations). A clean-clone CI run of commit 87a4d46, which holds this design (`bash .ci/run` with an empty HOME, 2303 s on eight cores), printed the same figures. The startup bench then gained the power-on reset and a pixel at code 16, and a clean-clone CI run of commit c636d6f (`bash .ci/run` with an empty HOME, 2442 s on eight cores) printed the startup figure below and the same figures as before for every other row. doc/datasheet.rst gives every row at every corner. Where a row is judged at three corners, the worst corner is given. `signoff/pending` gives the reason for every row that is not met or not built.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
