@@ -3,7 +3,7 @@ Column
 
 A column of pixels shares one bias mirror, and so one vbp, and the whole array shares vref. Each pixel's tail M6 and trip replica M20 put about 190 fF of gate on the bias, and their drains swing by about 1 V whenever en_b switches. With those gates on vbp, a neighbour's decision or re-arm moved the bias of every pixel that was still armed, and the column's kicks acted as an input shift whose time grows as 1/slope.
 
-Each comparator therefore samples vbp through M50 (on rst_b) and M51 (on en_b), both 0.3 um by 0.45 um, while rst_b is low and its latch is armed, and holds it on its own tail and replica gates through the integration. A pixel that decides keeps its tail's kick on its held gates, and M51 lets them meet vbp again only as its re-arm at the next reset takes that kick back, so a lit column does not pull vbp at each reset. Nothing is added per pixel but the two switches, and no decoupling capacitor, buffer or extra supply current. The held gates meet vbp only during the reset, and at power-up they have floated up with the rail, so the mirror's pull-down (M8) must bring the whole column down within the first reset. M8 is sized for a column of 16, which the startup bench loads with twelve more held tails beside its pixels. A longer column needs M8 scaled with it.
+Each comparator therefore samples vbp through M50 (on rst_b) and M51 (on en_b), both 0.3 um by 0.45 um, while rst_b is low and its latch is armed, and holds it on its own tail and replica gates through the integration. A pixel that decides keeps its tail's kick on its held gates, and M51 lets them meet vbp again only as its re-arm at the next reset takes that kick back, so a lit column does not pull vbp at each reset. Nothing is added per pixel but the two switches, and no decoupling capacitor, buffer or extra supply current. The held gates meet vbp only during the reset, and where rst_b rises with the rail at power-up they have floated up with it, so the mirror's pull-down (M8) must bring the whole column down within the first reset. M8 is sized for a column of 16, which the startup bench loads with twelve more held tails beside its pixels. A longer column needs M8 scaled with it.
 
 Cases
 -----

@@ -68,7 +68,7 @@ The preamp is a PMOS pair (M1 on the photodiode, M2 on vref) with an NMOS mirror
 
 The latch is the design's technique. Its trip comes from a replica of the armed level: M31, a unit of M30 at the same current density with its gate on the same balance node, and M7a, eight units of the first inverter's input device M7, stacked on it and fed with 100 nA from two units of the bias diode. Armed, M7 carries an eighth of the replica current, and the first inverter switches where M7's current reaches that of M11 (200 nA, mirrored from the balance node), a fixed current ratio below the armed level. The stage therefore slews only the 0.21 to 0.25 V between the clamp and the trip. M7 draws its trip current from the feed node, which cfeed (200 fF) holds through the decision. As soon as n1 rises, the sense transistor M12 pulls the latch input down through M24, which is open only while the latch is being re-armed, so the positive feedback acts during the decision. The second inverter (M9, M10) drives out, with M10 long so that out falls over a few ns instead of one (a faster edge moved charge through the wells on vdda), the keeper M25 restores n1 to vdda once out falls, and the en_b driver cuts the preamp tail. Once decided, M26, M21 and M23 cut the replica stack and M7's source, so the feed node keeps its charge for the next frame and nothing on vdda conducts. M16 limits every pull-up that switches at the decision, and M11 the first inverter's shoot-through. While rst_b is low, M13 and its limiter M13b pull out high from any state, and M18 and M24 open the paths of M10 and M12. The latch sees rst_b through two slow inverters (small switches behind long limiters, and crearm on their output rearm_b, about 10 ns edges at ff_hot), so the row driver's fast edges do not kick out and n1 beyond the rails.
 
-The bias mirror sets vbp from a 50 nA reference and serves a column. Each comparator takes its bias from vbp only while rst_b is low and its latch is armed: M50 (on rst_b) and M51 (on en_b) sample vbp onto the gates of M6 and M20, which hold it through the integration. A pixel that decides or re-arms therefore moves no other pixel's bias, and a decided pixel's held gates, which carry its own tail's kick, meet vbp again only as its re-arm takes that kick back. At power-up the held gates float up with the rail and meet vbp at the first reset, so a copy of the diode (M4) watches the diode current, and M8 pulls vbp down while that copy carries less than M5's 25 nA. The reset switch carries an anti-blooming NMOS whose gate and drain are on vdd_logic, which holds pd about one threshold below that rail under strong light, so the switch never sees vdda plus a diode drop and the analog rail carries none of the clamped photocurrent. That device is short and wide (4 um by 0.45 um), because the body effect raises its threshold when slow and cold, and a longer one left pd at 0.26 V and the switch at 3.34 V with vdda at 3.6 V.
+The bias mirror sets vbp from a 50 nA reference and serves a column. Each comparator takes its bias from vbp only while rst_b is low and its latch is armed: M50 (on rst_b) and M51 (on en_b) sample vbp onto the gates of M6 and M20, which hold it through the integration. A pixel that decides or re-arms therefore moves no other pixel's bias, and a decided pixel's held gates, which carry its own tail's kick, meet vbp again only as its re-arm takes that kick back. Where a row's rst_b rises with the rail at power-up instead of holding the power-on reset, its held gates float up with the rail and meet vbp at the first reset (the startup bench's twelve column loads do this), so a copy of the diode (M4) watches the diode current, and M8 pulls vbp down while that copy carries less than M5's 25 nA. The reset switch carries an anti-blooming NMOS whose gate and drain are on vdd_logic, which holds pd about one threshold below that rail under strong light, so the switch never sees vdda plus a diode drop and the analog rail carries none of the clamped photocurrent. That device is short and wide (4 um by 0.45 um), because the body effect raises its threshold when slow and cold, and a longer one left pd at 0.26 V and the switch at 3.34 V with vdda at 3.6 V.
 
 The counter is an 8-bit ripple counter of kit flip-flops. The clock reaches it through an AND gate enabled by rst_n and not dec, and a full count holds stage 0 through its D input, so a dark pixel reads 255 and never wraps.
 
